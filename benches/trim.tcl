@@ -1,0 +1,82 @@
+# Production trim at one process and supply: one measurement at 27 C and mid-scale VF,
+# the trim procedure's code, then both ends of VF at -40 and 85 C.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools fmeter.tcl]
+source [file join $root tools trim.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists ::env($name)]} {
+        puts stderr "trim bench: $name is not set"
+        exit 1
+    }
+}
+set folder $::env(SIGNOFF_DIR)
+set channel [open $::env(SIGNOFF_HEADER)]
+set header [read $channel]
+close $channel
+if {![regexp -line {^\.temp } $header]} {
+    puts stderr "trim bench: the header sets no temperature"
+    exit 1
+}
+
+# One deck a temperature; each run writes its own raw file
+proc simulate {name temp code vfs} {
+    global root folder header
+    regsub -line -all {^\.temp .*$} $header ".temp $temp" text
+    set runs {}
+    foreach vf $vfs {
+        append runs "alterparam vf=$vf\nreset\ntran 10p 55n 0 10p\nwrite ${name}_vf$vf.raw\n"
+    }
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel "boxwood trim bench, $name
+$text
+.include $::env(SIGNOFF_NETLIST)
+.include $root/spice/boxwood_vco.spice
+.include $root/build/netlist/vco_core.spice
+.include $root/benches/fixture.spice
+.param vf=1.8 code=$code
+.save v(xdut.tankp) v(xdut.tankn)
+.control
+option method=gear reltol=1e-4 gmin=1e-11
+$runs.endc
+.end"
+    close $channel
+    set log [file join $folder $name.log]
+    if {[catch {exec ngspice -b $deck < /dev/null >& $log} message]} {
+        puts stderr "trim bench: ngspice failed on $name ($message)"
+        exit 1
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^(Error|ERROR).*$|simulation\(s\) aborted|Timestep too small} $text found]} {
+        puts stderr "trim bench: $name: $found"
+        exit 1
+    }
+    set frequencies {}
+    foreach vf $vfs {
+        set result [fmeter::measure [file join $folder ${name}_vf$vf.raw] v(xdut.tankp) v(xdut.tankn) 45e-9 55e-9]
+        lappend frequencies [dict get $result f_hz]
+    }
+    return $frequencies
+}
+
+cd $folder
+set fmeas [lindex [simulate measure 27 4 1.8] 0]
+set choice [trim::choose $fmeas 4 [file join $root tools trim.params]]
+set code [dict get $choice code]
+puts "f_measured_mhz = [fmeter::Format [expr {$fmeas / 1e6}]]"
+puts "code = $code"
+
+set lows {}
+set highs {}
+foreach temp {-40 85} {
+    lassign [simulate t[string map {- m} $temp] $temp $code {1.2 2.4}] fmax fmin
+    puts "fmax_${temp}c_mhz = [fmeter::Format [expr {$fmax / 1e6}]]"
+    puts "fmin_${temp}c_mhz = [fmeter::Format [expr {$fmin / 1e6}]]"
+    lappend lows t$temp [expr {$fmin / 1e6}]
+    lappend highs t$temp [expr {$fmax / 1e6}]
+}
+puts "fmin_worst_mhz = [fmeter::Format [lindex [fmeter::worst greatest $lows] 0]]"
+puts "fmax_worst_mhz = [fmeter::Format [lindex [fmeter::worst least $highs] 0]]"

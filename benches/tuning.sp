@@ -1,0 +1,21 @@
+boxwood tuning bench: codes 0 and 7 across VF
+.include spice/boxwood_vco.spice
+.include build/netlist/vco_core.spice
+.include build/netlist/hbt_save.inc
+.include benches/fixture.spice
+.param vf=1.8 code=0
+.save v(xdut.tankp) v(xdut.tankn)
+
+.control
+option method=gear reltol=1e-4 gmin=1e-11
+foreach c 0 7
+  foreach v 1.2 1.6 2.0 2.4
+    alterparam code=$c
+    alterparam vf=$v
+    reset
+    tran 10p 55n 0 10p
+    write tuning_c{$c}_vf{$v}.raw
+  end
+end
+.endc
+.end

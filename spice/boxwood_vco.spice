@@ -1,0 +1,25 @@
+* boxwood_vco top level
+
+.subckt boxwood_vco VCC GND IBIAS EN VF TRIM2 TRIM1 TRIM0 OUTP OUTN
+
+* TANK
+* Two uncoupled 1.5 nH halves from the centre tap, 2.36 Ohm each for a Q of 10 at 2.5 GHz.
+* The inductor is a lumped model outside the core; the kit has no inductor model.
+L1 CT LP 1.5n
+RL1 LP TANKP 2.36
+L2 CT LN 1.5n
+RL2 LN TANKN 2.36
+* tank common mode about VCC - 0.4 V at 11.6 mA
+XRCT VCC CT GND rsil w=10e-6 l=47e-6 m=1 b=0
+* fixed tank capacitor, 0.95 pF differential
+XCT TANKP TANKN cap_cmim w=25.1e-6 l=25.1e-6 m=1
+
+* CORE AND CONTROL
+XCORE VCC TANKP TANKN VCP VCN NBIAS ENS GND vco_core
+XTUNE VCC VF VREF VCP VCN NBIAS PBIAS ENS ENSB GND tune_ctrl
+XAGC VCC TANKP TANKN PBIAS NBIAS ENS ENSB GND agc
+XTRIM TANKP TANKN TRIM0 TRIM1 TRIM2 GND trim_bank
+XBUF VCC TANKP TANKN OUTP OUTN NBIAS ENS GND out_buffer
+XBIAS VCC IBIAS EN NBIAS PBIAS VREF ENS ENSB GND bias
+
+.ends boxwood_vco

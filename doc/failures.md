@@ -1,0 +1,37 @@
+# Design failures
+
+Each entry is a failure met in simulation, with its cause and the fix or its status.
+
+## VIC capacitance compressed at a = +-0.9
+The first VIC used Nx=1 splitters. At 2.66 mA the heavy splitter sits at the fT knee, and its ohmic drop cut the effective a to about 0.5 for the 76 mV of control that ideal diodes would need. Fix: Nx=2 splitters, and emitter resistance in D1 and D2 of tune_ctrl scaled to match the splitters' ohmic drop.
+
+## Oscillation at 8.2 GHz
+With no fixed tank capacitance the tank resonated with its parasitics alone and the core locked at 8.2 GHz. Fix: a 0.95 pF MIM across the tank in the top level, so the tank capacitance at a = 0 is about 1.15 pF at code 0.
+
+## NIC compression took the VIC's drive
+With R1 = 120 Ohm and the swing unregulated (0.7 to 1.2 V), Q7 and Q8 ran out of tail current, their emitters stopped following, and the tuning range fell from 1.32 (small signal) to 1.04. The amplitude must be set by a loss outside the NIC, because any limit inside the NIC sets k = R1 G_loss at steady state. Fix: the amplitude loop drives a PMOS shunt across the tank and the NIC tails stay constant.
+
+## Amplitude loop limit cycle
+A proportional error amplifier with high gain around the envelope, which is an integrator, gave a relaxation oscillation with the shunt switching fully on and off. Fix: a transconductor into a series RZ and CG (PI), with a faster peak detector. The loop still rings at the slow corner and after a full-band VF step; see signoff/pending.
+
+## Shunt gate could not go low enough
+The error pair's collector drove the shunt gate directly and saturated near 1.5 V, which left the shunt too weak at VF = 1.2 V (0.73 V swing, unregulated). Fix: two mirrors so the gate swings from rail to rail.
+
+## Oscillation collapses after a full-band VF step
+A 1 ns VF step from 1.2 V to 2.4 V turns the VIC from gain to loss while the shunt is still on, and the envelope decays in about 10 ns, faster than the loop releases the shunt (about 55 mV/ns at the gate). The simulator has no noise, so the oscillator does not restart. Status: open (agc_stability in signoff/pending).
+
+## No start-up at the slow corner, code 0, VF = 2.4 V
+At ss, -40 C, 3.0 V the 1 mV kick decays: the NIC conductance does not cover the inductor loss plus the VIC loss at a = +0.9. Status: open (startup in signoff/pending).
+
+## Full-circuit operating point
+ngspice finds no DC solution for the whole circuit from its own start, because the bandgap transistors begin at zero current and their self-heating nodes go to NaN. The same happens with EN low, where the core HBTs carry no current. Fix in the testbenches: the bandgap nodes are held at their typical levels for the operating point only (.ic), and the start-up bench drops EN after the operating point and raises it again 12 ns later.
+
+## Amplitude loop gate floated with EN low
+With EN low the transconductor is off and the shunt gate had no DC path, which made the operating point singular. Fix: MOFF pulls the gate to VCC while EN is low.
+
+## Blocks
+- Bandgap oscillation: a 0.15 pF Miller capacitor was far too small for the core transconductance. Fix: 5 pF with a 2 kOhm zero resistor.
+- Bandgap start-up released early at slow and cold when it sensed VREF through an NMOS threshold, and the cell rested near zero current (VREF 0.74 V). Fix: the start-up senses the core current through a PMOS mirror copy.
+- tune_ctrl V-to-I dead at first: the transconductor output was taken from the wrong drain. Fix: the drain of the VREF-gated device.
+- Output buffer CML pair at 1.56 V VCE on a 0.55 V overshoot, slow and cold. The collectors lag the tail, so the off device's collector peaks as the tail dips. Fix: more collector drop and a narrower tail switch (40u instead of 120u, 148 fF on the tail), which also removed 0.72 V of base-collector forward bias.
+- Output buffer worst VCE is at fast process and -40 C, not slow, because bcs rppd cuts the collector drop while the cold Vbe stays. Checked as an extra corner.
