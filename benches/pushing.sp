@@ -11,7 +11,7 @@ tran 10p 55n 0 10p
 write pushing_a.raw
 let supply_a = v(vcc)[0]
 * the second supply stays inside 3.0 to 3.6 V
-let supply_b = supply_a + 0.1 - 0.2*(supply_a > 3.45)
+let supply_b = supply_a + 0.1 - 0.2*(supply_a gt 3.45)
 echo "supply_a_v = $&supply_a"
 echo "supply_b_v = $&supply_b"
 set supply = $&supply_b

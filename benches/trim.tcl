@@ -72,9 +72,10 @@ puts "code = $code"
 set lows {}
 set highs {}
 foreach temp {-40 85} {
-    lassign [simulate t[string map {- m} $temp] $temp $code {1.2 2.4}] fmax fmin
-    puts "fmax_${temp}c_mhz = [fmeter::Format [expr {$fmax / 1e6}]]"
-    puts "fmin_${temp}c_mhz = [fmeter::Format [expr {$fmin / 1e6}]]"
+    set label [string map {- m} $temp]c
+    lassign [simulate t$label $temp $code {1.2 2.4}] fmax fmin
+    puts "fmax_${label}_mhz = [fmeter::Format [expr {$fmax / 1e6}]]"
+    puts "fmin_${label}_mhz = [fmeter::Format [expr {$fmin / 1e6}]]"
     lappend lows t$temp [expr {$fmin / 1e6}]
     lappend highs t$temp [expr {$fmax / 1e6}]
 }

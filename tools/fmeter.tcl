@@ -425,32 +425,27 @@ proc fmeter::ringing {times values step} {
         }
     }
 
-    # the sign of the first excursion is that of the first deviation above 1%
-    set threshold [expr {0.01 * abs($final)}]
-    set sign 0
+    # The first excursion is the largest deviation after the step, so a small dip of the
+    # other sign just before it does not count as a crossing.
+    set first 0.0
+    set peak -1
+    set index 0
     foreach deviation $deviations {
-        if {abs($deviation) >= $threshold} {
-            set sign [expr {$deviation > 0 ? 1.0 : -1.0}]
-            break
+        if {abs($deviation) > $first} {
+            set first [expr {abs($deviation)}]
+            set peak $index
         }
+        incr index
     }
-    if {$sign == 0} {
+    if {$first < 0.01 * abs($final)} {
         Fail "first envelope excursion after the step at $step s is below 1% of the final value"
     }
+    set sign [expr {[lindex $deviations $peak] > 0 ? 1.0 : -1.0}]
 
-    set first 0.0
+    # the second excursion is the largest one of the opposite sign after the first
     set second 0.0
-    set crossed 0
-    foreach deviation $deviations {
-        set along [expr {$sign * $deviation}]
-        if {!$crossed && $along < 0} {
-            set crossed 1
-        }
-        if {$crossed} {
-            set second [expr {max($second, -$along)}]
-        } else {
-            set first [expr {max($first, $along)}]
-        }
+    foreach deviation [lrange $deviations $peak+1 end] {
+        set second [expr {max($second, -$sign * $deviation)}]
     }
     return [expr {100.0 * $second / $first}]
 }

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Peak detector: 0.5 pF hold, 100 uA decay (0.2 V/ns) so it follows the envelope} -60 -130 0 0 0.25 0.25 {}
-T {Set point: 17 uA into the 10 kOhm common-mode tap lifts the reference about 0.17 V} 400 -130 0 0 0.25 0.25 {}
-T {Error transconductor: 5 kOhm degeneration keeps it linear over about 0.5 V} 0 250 0 0 0.25 0.25 {}
+T {Set point: 15 uA into the 10 kOhm common-mode tap lifts the reference about 0.15 V} 400 -130 0 0 0.25 0.25 {}
+T {Error transconductor: 1 kOhm degeneration, so it reaches its full 200 uA on a 0.4 V error} 0 250 0 0 0.25 0.25 {}
 T {PI network RZ CG: the envelope is an integrator, so the zero at 1/(RZ CG) sets the phase margin} 700 250 0 0 0.25 0.25 {}
 T {MSH shunt: the loss that holds the swing, so the NIC tails and k never change} 900 -130 0 0 0.25 0.25 {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=VCC}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 400 30 0 0 {name=l20 lab=CM}
 C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=RCM2 w=0.5e-6 l=38e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 -30 0 0 {name=l21 lab=TANKN}
 C {lab_pin.sym} 480 30 0 0 {name=l22 lab=CM}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -250 0 0 {name=MPO l=1u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -250 0 0 {name=MPO l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 1 {name=l23 lab=VCC}
 C {lab_pin.sym} 580 -250 0 0 {name=l24 lab=PBIAS}
 C {lab_pin.sym} 620 -220 0 1 {name=l25 lab=PO}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 580 250 0 0 {name=l40 lab=NBIAS}
 C {lab_pin.sym} 620 280 0 1 {name=l41 lab=GND}
 C {lab_pin.sym} 620 250 0 1 {name=l42 lab=GND}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QE1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 370 0 1 {name=l43 lab=G}
+C {lab_pin.sym} 20 370 0 1 {name=l43 lab=C1N}
 C {lab_pin.sym} -20 400 0 0 {name=l44 lab=PK}
 C {lab_pin.sym} 20 430 0 1 {name=l45 lab=E1}
 C {lab_pin.sym} 20 400 0 1 {name=l46 lab=GND}
@@ -81,10 +81,10 @@ C {lab_pin.sym} 320 370 0 1 {name=l47 lab=M3}
 C {lab_pin.sym} 280 400 0 0 {name=l48 lab=PR}
 C {lab_pin.sym} 320 430 0 1 {name=l49 lab=E2}
 C {lab_pin.sym} 320 400 0 1 {name=l50 lab=GND}
-C {sg13g2_pr/rppd.sym} 100 500 0 0 {name=RE1 w=0.5e-6 l=9.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 500 0 0 {name=RE1 w=0.5e-6 l=1.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 470 0 0 {name=l51 lab=E1}
 C {lab_pin.sym} 100 530 0 0 {name=l52 lab=EE}
-C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=RE2 w=0.5e-6 l=9.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=RE2 w=0.5e-6 l=1.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 470 0 0 {name=l53 lab=E2}
 C {lab_pin.sym} 200 530 0 0 {name=l54 lab=EE}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 650 0 0 {name=MST l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -113,12 +113,29 @@ C {lab_pin.sym} 580 400 0 0 {name=l80 lab=ENS}
 C {lab_pin.sym} 620 430 0 1 {name=l81 lab=G}
 C {lab_pin.sym} 620 400 0 1 {name=l82 lab=VCC}
 T {MOFF holds the shunt off while EN is low} 560 450 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RZ w=0.5e-6 l=30.8e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RZ w=0.5e-6 l=7.4e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 370 0 0 {name=l71 lab=G}
 C {lab_pin.sym} 800 430 0 0 {name=l72 lab=GZ}
-C {sg13g2_pr/cap_cmim.sym} 800 550 0 0 {name=CG model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 550 0 0 {name=CG model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 520 0 0 {name=l73 lab=GZ}
 C {lab_pin.sym} 800 580 0 0 {name=l74 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 450 0 0 {name=MCAS l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 420 0 1 {name=l83 lab=G}
+C {lab_pin.sym} -220 450 0 0 {name=l84 lab=VCC}
+C {lab_pin.sym} -180 480 0 1 {name=l85 lab=C1N}
+C {lab_pin.sym} -180 450 0 1 {name=l86 lab=GND}
+T {MCAS keeps QE1 under 1.5 V VCE while G sits near VCC} -260 500 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=QC1 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1220 -30 0 1 {name=l87 lab=TANKP}
+C {lab_pin.sym} 1180 0 0 0 {name=l88 lab=TANKP}
+C {lab_pin.sym} 1220 30 0 1 {name=l89 lab=TANKN}
+C {lab_pin.sym} 1220 0 0 1 {name=l90 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 1350 0 0 0 {name=QC2 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1370 -30 0 1 {name=l91 lab=TANKN}
+C {lab_pin.sym} 1330 0 0 0 {name=l92 lab=TANKN}
+C {lab_pin.sym} 1370 30 0 1 {name=l93 lab=TANKP}
+C {lab_pin.sym} 1370 0 0 1 {name=l94 lab=GND}
+T {QC1 QC2 clamp the start-up overshoot near 0.8 V differential, before the loop acts; at 0.4 V they carry nothing} 1150 -130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MSH l=0.45u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l75 lab=TANKP}
 C {lab_pin.sym} 980 0 0 0 {name=l76 lab=G}

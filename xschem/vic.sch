@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Q5 Q6: Nx=2 at 2.8 mA, re small against the 0.5 pF of C1 at 3 GHz} -60 -100 0 0 0.25 0.25 {}
-T {C1 0.5 pF: k C1 about 0.25 pF at the tank, for 1.14 at code 7 with margin} 100 230 0 0 0.25 0.25 {}
+T {C1 0.55 pF: k C1 about 0.3 pF at the tank, for 1.14 at code 7, slow corner} 100 230 0 0 0.25 0.25 {}
 T {Splitters Nx=2: at Nx=1 the 2.66 mA leg reaches the fT knee and a compresses} 0 -330 0 0 0.25 0.25 {}
 T {I1 = I2 = 2.8 mA: C1 current is 2.3 mA peak at 3 GHz and 0.26 V emitter swing} -60 620 0 0 0.25 0.25 {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=TANKP}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=XN}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=SHN}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=EM}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 150 200 0 0 {name=C1 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 200 0 0 {name=C1 model=cap_cmim w=19.1e-6 l=19.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 150 170 0 0 {name=l9 lab=EP}
 C {lab_pin.sym} 150 230 0 0 {name=l10 lab=EM}
 C {sg13g2_pr/npn13G2.sym} -100 -250 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
