@@ -366,6 +366,18 @@ foreach {label depth} {up 0.2 down -0.2 flat 0.0} {
     write_raw [scratch ring_$label.raw] binary [pair_vectors $ringTimes $values]
 }
 
+# The same ring after a 0.5% dip of the other sign in the first 2 ns after the step,
+# as the envelope does when VF moves before the loop answers. The dip must not be
+# taken as the crossing, so the ratio stays 20%.
+set values {}
+foreach t $ringTimes {
+    set x [expr {max(0.0, $t - $step)}]
+    set dip [expr {$x > 0 && $x < 2e-9 ? -0.005 : 0.0}]
+    set envelope [expr {0.3 * (1 + $dip + 0.2 * exp(-$x / $ringTau) * sin(2 * $pi * ($x - 2e-9) / $ringPeriod) * ($x >= 2e-9))}]
+    lappend values [expr {$envelope * sin(2 * $pi * 2.5e9 * $t)}]
+}
+write_raw [scratch ring_dip.raw] binary [pair_vectors $ringTimes $values]
+
 # Plain exponential settling, no opposite excursion.
 set values {}
 foreach t $ringTimes {
@@ -379,6 +391,10 @@ foreach label {up down} {
     case fmeter.ringing_$label [list apply {{label} {
         expect_close [fmeter::ring [scratch ring_$label.raw] tankp tankn $::step] 20.0 0.02 ringing
     }} $label]
+}
+
+case fmeter.ringing_after_dip {
+    expect_close [fmeter::ring [scratch ring_dip.raw] tankp tankn $step] 20.0 0.02 ringing
 }
 
 case fmeter.ringing_command_line {
