@@ -113,10 +113,10 @@ C {lab_pin.sym} 580 400 0 0 {name=l80 lab=ENS}
 C {lab_pin.sym} 620 430 0 1 {name=l81 lab=G}
 C {lab_pin.sym} 620 400 0 1 {name=l82 lab=VCC}
 T {MOFF holds the shunt off while EN is low} 560 450 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RZ w=0.5e-6 l=7.4e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RZ w=0.5e-6 l=3.7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 370 0 0 {name=l71 lab=G}
 C {lab_pin.sym} 800 430 0 0 {name=l72 lab=GZ}
-C {sg13g2_pr/cap_cmim.sym} 800 550 0 0 {name=CG model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 550 0 0 {name=CG model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 520 0 0 {name=l73 lab=GZ}
 C {lab_pin.sym} 800 580 0 0 {name=l74 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 450 0 0 {name=MCAS l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
