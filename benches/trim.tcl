@@ -43,13 +43,31 @@ $runs.endc
 .end"
     close $channel
     set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b $deck < /dev/null >& $log} message]} {
+
+    # The operating point of the whole circuit fails now and then for one gmin and not
+    # for its neighbours, so a run whose operating point failed is tried once more
+    # with gmin = 1e-10 and then counts as failed.
+    foreach attempt {1 2} {
+        set failed [catch {exec ngspice -b $deck < /dev/null >& $log} message]
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        if {!$failed || $attempt == 2 || ![string match "*operating point could not be simulated*" $text]} {
+            break
+        }
+        set channel [open $deck]
+        set body [read $channel]
+        close $channel
+        regsub -all {gmin=1e-11} $body {gmin=1e-10} body
+        set channel [open $deck w]
+        puts -nonewline $channel $body
+        close $channel
+        puts stderr "trim bench: $name: operating point failed, tried again with gmin=1e-10"
+    }
+    if {$failed} {
         puts stderr "trim bench: ngspice failed on $name ($message)"
         exit 1
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
     if {[regexp -line {^(Error|ERROR).*$|simulation\(s\) aborted|Timestep too small} $text found]} {
         puts stderr "trim bench: $name: $found"
         exit 1

@@ -11,8 +11,8 @@ With no fixed tank capacitance the tank resonated with its parasitics alone and 
 ## NIC compression took the VIC's drive
 With R1 = 120 Ohm and the swing unregulated (0.7 to 1.2 V), Q7 and Q8 ran out of tail current, their emitters stopped following, and the tuning range fell from 1.32 (small signal) to 1.04. The amplitude must be set by a loss outside the NIC, because any limit inside the NIC sets k = R1 G_loss at steady state. Fix: the amplitude loop drives a PMOS shunt across the tank and the NIC tails stay constant.
 
-## Amplitude loop limit cycle
-A proportional error amplifier with high gain around the envelope, which is an integrator, gave a relaxation oscillation with the shunt switching fully on and off. Fix: a transconductor into a series RZ and CG (PI), with a faster peak detector. The loop still rings at the slow corner and after a full-band VF step; see signoff/pending.
+## Amplitude loop limit cycle and ringing
+A proportional error amplifier with high gain around the envelope, which is an integrator, gave a relaxation oscillation with the shunt switching fully on and off. A transconductor into a series RZ and CG (PI) settled, but rang 42 to 59% after a VF step. Raising RZ made it worse (67 to 95% for 8 to 16 kOhm), so the zero sat too close to the pole of the shunt gate. Fix: RZ = 2 kOhm and CG = 2 pF, which gave 9.9% typical, 15.6% slow and 7.3% fast in the agc bench before the sign-off run.
 
 ## Shunt gate could not go low enough
 The error pair's collector drove the shunt gate directly and saturated near 1.5 V, which left the shunt too weak at VF = 1.2 V (0.73 V swing, unregulated). Fix: two mirrors so the gate swings from rail to rail.
@@ -20,11 +20,20 @@ The error pair's collector drove the shunt gate directly and saturated near 1.5 
 ## Oscillation collapses after a full-band VF step
 A 1 ns VF step from 1.2 V to 2.4 V turns the VIC from gain to loss while the shunt is still on, and the envelope decays in about 10 ns, faster than the loop releases the shunt (about 55 mV/ns at the gate). The simulator has no noise, so the oscillator does not restart. Status: open (agc_stability in signoff/pending).
 
-## No start-up at the slow corner, code 0, VF = 2.4 V
-At ss, -40 C, 3.0 V the 1 mV kick decays: the NIC conductance does not cover the inductor loss plus the VIC loss at a = +0.9. Status: open (startup in signoff/pending).
+## No start-up at a = +0.9
+At code 0 and VF = 2.4 V the kick decayed, first at the slow corner and, once the trim bank and buffer loaded the tank, at typical too. The NIC conductance with R1 = 120 Ohm did not cover the inductor loss plus the VIC loss at a = +0.9. Fix: R1 = 80 Ohm and 3.5 mA tails, which keep Q7 and Q8 out of cut-off at the 3.3 mA peak of R1 current.
 
 ## Full-circuit operating point
-ngspice finds no DC solution for the whole circuit from its own start, because the bandgap transistors begin at zero current and their self-heating nodes go to NaN. The same happens with EN low, where the core HBTs carry no current. Fix in the testbenches: the bandgap nodes are held at their typical levels for the operating point only (.ic), and the start-up bench drops EN after the operating point and raises it again 12 ns later.
+ngspice finds no DC solution for the whole circuit from its own start, because the bandgap transistors begin at zero current and the self-heating nodes of the HBTs go to NaN, most of all at -40 C. The same happens with EN low, where the core HBTs carry no current. Fix in the testbenches: the self-heating node of every HBT starts at zero and the bandgap nodes at their typical levels for the operating point only (.ic, released at t = 0), VF starts at mid-scale and moves in the first 1.5 ns, and the start-up bench drops EN after the operating point and raises it again 12 ns later. Holding the tank and NIC base nodes too made the fast corner fail, so they are left free. The operating point still failed once in the trim bench at fast, 27 C, 3.3 V with gmin = 1e-11 and passed with 1e-10 or 1e-12 (same frequency to 2 kHz), so the trim bench tries a failed operating point once more with gmin = 1e-10.
+
+## Start-up overshoot over 1.5 V VCE
+Every run starts from a kick, and at VF = 1.2 V the envelope reached 1.46 V differential before the loop acted, which took Q7, Q8, the splitters and the output followers to 1.6 to 1.94 V VCE. A diode clamp across the tank (QC1, QC2) now holds the overshoot near 1.0 V, and the loop settles it in about 30 ns, but the VCE maximum is still 1.57 to 1.72 V. Status: open (vce_max and vce_max_startup in signoff/pending). A feed-forward of the shunt from VF, so that the loop only trims, is the next step.
+
+## Error pair over 1.5 V VCE
+QE1 of the amplitude loop had its collector on the shunt gate, which idles near VCC, and reached 1.79 V VCE. Fix: the cascode MCAS with its gate on VCC.
+
+## Ringing measure read a dip as the crossing
+The frequency meter took the sign of the first excursion from the first deviation over 1%, so a small dip just after the VF step set the crossing before the real excursion and the result was infinite. Fix: the first excursion is the largest deviation after the step, and the second is the largest of the other sign after it. tests/test_fmeter.tcl has a case with such a dip.
 
 ## Amplitude loop gate floated with EN low
 With EN low the transconductor is off and the shunt gate had no DC path, which made the operating point singular. Fix: MOFF pulls the gate to VCC while EN is low.
