@@ -17,22 +17,22 @@ T {VCC} 5 -115 0 0 0.2 0.2 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=IBIAS dir=inout}
 L 7 -100 -80 -80 -80 {}
 T {IBIAS} -75 -86 0 0 0.2 0.2 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=EN dir=in}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=EN dir=inout}
 L 7 -100 -40 -80 -40 {}
 T {EN} -75 -46 0 0 0.2 0.2 {}
-B 5 97.5 -82.5 102.5 -77.5 {name=NBIAS dir=out}
+B 5 97.5 -82.5 102.5 -77.5 {name=NBIAS dir=inout}
 L 7 80 -80 100 -80 {}
 T {NBIAS} 75 -86 0 1 0.2 0.2 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=PBIAS dir=out}
+B 5 97.5 -42.5 102.5 -37.5 {name=PBIAS dir=inout}
 L 7 80 -40 100 -40 {}
 T {PBIAS} 75 -46 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=VREF dir=out}
+B 5 97.5 -2.5 102.5 2.5 {name=VREF dir=inout}
 L 7 80 0 100 0 {}
 T {VREF} 75 -6 0 1 0.2 0.2 {}
-B 5 97.5 37.5 102.5 42.5 {name=ENS dir=out}
+B 5 97.5 37.5 102.5 42.5 {name=ENS dir=inout}
 L 7 80 40 100 40 {}
 T {ENS} 75 34 0 1 0.2 0.2 {}
-B 5 97.5 77.5 102.5 82.5 {name=ENSB dir=out}
+B 5 97.5 77.5 102.5 82.5 {name=ENSB dir=inout}
 L 7 80 80 100 80 {}
 T {ENSB} 75 74 0 1 0.2 0.2 {}
 B 5 -2.5 137.5 2.5 142.5 {name=GND dir=inout}

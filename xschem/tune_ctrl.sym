@@ -14,28 +14,28 @@ L 4 -80 120 -80 -120 {}
 B 5 -2.5 -142.5 2.5 -137.5 {name=VCC dir=inout}
 L 7 0 -140 0 -120 {}
 T {VCC} 5 -115 0 0 0.2 0.2 {}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=VF dir=in}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=VF dir=inout}
 L 7 -100 -80 -80 -80 {}
 T {VF} -75 -86 0 0 0.2 0.2 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=VREF dir=in}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=VREF dir=inout}
 L 7 -100 -40 -80 -40 {}
 T {VREF} -75 -46 0 0 0.2 0.2 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=VCP dir=out}
+B 5 97.5 -42.5 102.5 -37.5 {name=VCP dir=inout}
 L 7 80 -40 100 -40 {}
 T {VCP} 75 -46 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=VCN dir=out}
+B 5 97.5 -2.5 102.5 2.5 {name=VCN dir=inout}
 L 7 80 0 100 0 {}
 T {VCN} 75 -6 0 1 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=NBIAS dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=NBIAS dir=inout}
 L 7 -100 0 -80 0 {}
 T {NBIAS} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=PBIAS dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=PBIAS dir=inout}
 L 7 -100 40 -80 40 {}
 T {PBIAS} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=ENS dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=ENS dir=inout}
 L 7 -100 80 -80 80 {}
 T {ENS} -75 74 0 0 0.2 0.2 {}
-B 5 97.5 77.5 102.5 82.5 {name=ENSB dir=in}
+B 5 97.5 77.5 102.5 82.5 {name=ENSB dir=inout}
 L 7 80 80 100 80 {}
 T {ENSB} 75 74 0 1 0.2 0.2 {}
 B 5 -2.5 137.5 2.5 142.5 {name=GND dir=inout}
