@@ -21,7 +21,7 @@ with no result yet says so.
      - serious
      - C1 raised to 0.55 pF. The small-signal k measured 0.66 at 2.5 GHz in an AC run of
        the core with ideal control during design (R1 = 120 Ohm, typical).
-     - tuning bench, codes 0 and 7, every corner (tuning_ratio): 1.143 to 1.178 in RUN, met.
+     - tuning bench, codes 0 and 7, every corner (tuning_ratio): 1.143 to 1.178 in the CI run of commit 2122dea, met.
        The AC run of k is not kept as a bench yet.
    * - 2
      - With AC-coupled bases the collector-base knee cannot set the swing; VCE(Q7) reaches
@@ -29,7 +29,7 @@ with no result yet says so.
      - serious
      - The swing is regulated by the agc block. Bases stay AC coupled with VB about
        0.2 V below VCC.
-     - tuning bench: swing 386 to 405 mV in RUN, met. vce_max 1.58 to 1.73 V and
+     - tuning bench: swing 386 to 405 mV in the CI run of commit 2122dea, met. vce_max 1.58 to 1.73 V and
        vce_max_startup 1.66 V, missed, from the start-up overshoot (see A2).
    * - 3
      - Output emitter followers reach 1.53 to 1.65 V VCE at slow and cold.
@@ -55,21 +55,21 @@ with no result yet says so.
      - serious
      - Mirrors stay biased while IBIAS is present; EN only drives series switches.
      - startup bench prints ens_delay_ns (0.8 ns at slow) with t90_ns (8.5 ns at slow in
-       RUN, met).
+       the CI run of commit 2122dea, met).
    * - 7
      - Currents sized for 0.45 V do not carry the real swing; adding current breaks power.
      - serious
      - Swing regulated at about 0.40 V, NIC tails 3.0 mA, I1 = I2 = 2.8 mA, no current
        steering by the loop.
-     - codes bench: 61.0 mW at typical in RUN, met. The NIC tails were later raised to
+     - codes bench: 61.0 mW at typical in the CI run of commit 2122dea, met. The NIC tails were later raised to
        3.5 mA (see A1).
    * - 8
      - The after-trim budget counted the trim offset once and assumed a symmetric range.
      - moderate
      - The trim procedure centres each code's geometric range on 2.498 GHz.
      - trim bench at three processes and three supplies (after_trim_low, after_trim_high):
-       met in the run before RUN (highest fmin 2385 MHz, lowest fmax 2615 MHz, both at slow);
-       tests/test_trim.tcl.
+       highest fmin 2385 MHz and lowest fmax 2613 MHz, both at slow, in the CI run of commit
+       2122dea, met; tests/test_trim.tcl.
    * - 9
      - The splitters' emitter resistance compresses a at the VF ends to 0.78 to 0.84.
      - moderate
@@ -81,8 +81,8 @@ with no result yet says so.
      - The translinear's own compression uses the gain-deviation margin.
      - moderate
      - Not done yet: a is linear, without the planned mild expansion.
-     - gain bench: 9.5% fast, 18.2% typical, 29.3% slow, and up to 26.9% over 8 mismatch
-       samples in RUN, missed (listed).
+     - gain bench: 9.5% fast, 19.8% typical, 29.3% slow, and up to 26.9% over 8 mismatch
+       samples in the CI run of commit 2122dea, missed (listed).
    * - 11
      - 20 s a transient is not assured.
      - moderate
@@ -96,7 +96,7 @@ with no result yet says so.
      - NIC tails are constant (3.5 mA, R1 = 80 Ohm). The agc block holds the swing with a
        PMOS shunt across the tank, off at start-up, through a PI loop.
      - tuning bench at every corner (tuning_ratio): met, see 1. agc bench (agc_stability):
-       7.3 to 15.6% in RUN, met.
+       7.3 to 15.6% in the CI run of commit 2122dea, met.
    * - A2
      - Collector-emitter overshoot at enable is not checked where it is largest
        (-40 C, code 0, VF = 1.2 V).
@@ -104,11 +104,11 @@ with no result yet says so.
      - Every steady-state bench starts from a kick with the loop idle, and tuning.vce_max_v
        is taken over the whole transient at both VF ends and every corner. A diode clamp
        holds the overshoot near 1.0 V differential.
-     - The case holds: tuning bench vce_max 1.58 to 1.73 V in RUN, missed (listed). The agc
+     - The case holds: tuning bench vce_max 1.58 to 1.73 V in the CI run of commit 2122dea, missed (listed). The agc
        bench does not report VCE yet.
    * - A3
      - A bandgap that never starts passes a row that measures settling to its own final value.
      - serious
      - refstart measures settling to the designed 1.80 V from a discharged circuit, with a
        10 ns and a 2 us VCC ramp, and fails the run when VREF never gets there.
-     - refstart bench (ref_startup): 129 to 211 ns after the ramp in RUN, met.
+     - refstart bench (ref_startup): 129 to 211 ns after the ramp in the CI run of commit 2122dea, met.

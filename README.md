@@ -34,7 +34,29 @@ boxwood-tune is a 2.5 GHz LC oscillator IP for the clock PLL of an optical-link 
 
 ## Results
 
-All figures are from schematic netlists with estimated wire loads; no block is drawn yet. RESULTS_TABLE
+The figures below come from the sign-off run inside `bash .ci/run` on a clean clone of commit 2122dea (signoff 1.6c, 2026-12-24). All are from schematic netlists with estimated wire loads, because no block is drawn yet. The verdict of that run is SIGNOFF OPEN: the rows marked missed stand in signoff/pending.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Frequency at mid-scale VF, code 4 | 2400 to 2600 MHz | 2466.9 | | | met |
+| Codes that oscillate and step down, of 8 | at least 8 | 8 | 8 | 8 | met |
+| Tuning fmax/fmin, worse of codes 0 and 7 | at least 1.14 | 1.163 | 1.143 | 1.178 | met |
+| Highest fmin after trim, -40 to 85 C, worst supply | at most 2400 MHz | 2351.4 | 2385.4 | 2303.7 | met |
+| Lowest fmax after trim, -40 to 85 C, worst supply | at least 2600 MHz | 2668.0 | 2613.0 | 2717.5 | met |
+| Tuning-gain deviation, code 4 | at most 20% | 19.8 | 29.3 | 9.5 | missed at slow |
+| Tuning-gain deviation, 8 mismatch samples | at most 20% | 12.6 to 26.9 | | | missed |
+| Start-up to 90% of swing (slow, code 0, VF 2.4 V) | at most 20 ns | | 8.50 | | met |
+| Highest VCE during start-up | at most 1.5 V | | 1.659 | | missed |
+| Differential tank swing, peak | at least 300 mV | 401.3 | 404.7 | 386.2 | met |
+| Highest VCE of any HBT | at most 1.5 V | 1.666 | 1.726 | 1.581 | missed |
+| Supply power, code 4, mid-scale VF | at most 66 mW | 61.0 | | | met |
+| Model against transistors | at most 3% | | | | not built |
+| Bandgap settling after the VCC ramp | at most 1000 ns | 168.7 | 211.0 | 129.3 | met |
+| Amplitude loop ringing after a VF step | at most 25% | 9.9 | 15.6 | 7.3 | met |
+| Supply pushing (stretch) | at most 60 MHz/V | 6.6 | 7.3 | 7.0 | met |
+| Phase noise at 1 MHz (stretch) | at most -100 dBc/Hz | | | | not built |
+
+Slow is ss, -40 C, 3.0 V with wcs passives and HBTs; fast is ff, 85 C, 3.6 V with bcs. The trim rows run at 3.0, 3.3 and 3.6 V at each process. The VCE maximum comes from the start-up overshoot of every run, which a diode clamp holds near 1.0 V differential, and the gain deviation from a that is linear in VF without the planned expansion. The whole CI run took 754 s on 8 cores, and the longest single transient (110 ns, agc bench, slow) 59 s on one thread.
 
 ## Use
 

@@ -44,3 +44,6 @@ With EN low the transconductor is off and the shunt gate had no DC path, which m
 - tune_ctrl V-to-I dead at first: the transconductor output was taken from the wrong drain. Fix: the drain of the VREF-gated device.
 - Output buffer CML pair at 1.56 V VCE on a 0.55 V overshoot, slow and cold. The collectors lag the tail, so the off device's collector peaks as the tail dips. Fix: more collector drop and a narrower tail switch (40u instead of 120u, 148 fF on the tail), which also removed 0.72 V of base-collector forward bias.
 - Output buffer worst VCE is at fast process and -40 C, not slow, because bcs rppd cuts the collector drop while the cold Vbe stays. Checked as an extra corner.
+
+## Build
+- bias and tune_ctrl failed to netlist from a clean tree (xschem exit 10) while a stale netlist hid it in the work tree. Their symbols declared pins in and out, the schematics inout. Fix: every block symbol declares its pins inout.
