@@ -1,7 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set log [file join $::env(SIGNOFF_DIR) run.log]
-set supplies {}
 foreach run {a b} {
     set result [fmeter::measure [run_file pushing_$run.raw] $::pos $::neg $::window_from $::window_to]
     lappend frequencies [dict get $result f_hz]
