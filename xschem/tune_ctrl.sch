@@ -28,11 +28,11 @@ C {lab_pin.sym} 60 -630 0 0 {name=l5 lab=VCN}
 C {lab_pin.sym} 20 -600 0 0 {name=l6 lab=VCN}
 C {lab_pin.sym} 60 -570 0 0 {name=l7 lab=A2}
 C {lab_pin.sym} 60 -600 0 0 {name=l8 lab=GND}
-T {RD1, RD2 give the diodes the splitters' ohmic drop at 1/14 of their current} -200 -420 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -140 -480 0 0 {name=RD1 w=2u l=2.35u model=rppd body=GND spiceprefix=X b=0 m=1}
+T {RD1, RD2 set a to the splitters' small-signal split 1/(VT/Ic + RE), about twice their DC ohmic drop} -200 -420 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -140 -480 0 0 {name=RD1 w=2u l=1.5u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -140 -510 0 0 {name=l9 lab=A1}
 C {lab_pin.sym} -140 -450 0 0 {name=l10 lab=VX}
-C {sg13g2_pr/rppd.sym} 60 -480 0 0 {name=RD2 w=2u l=2.35u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 60 -480 0 0 {name=RD2 w=2u l=1.5u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 -510 0 0 {name=l11 lab=A2}
 C {lab_pin.sym} 60 -450 0 0 {name=l12 lab=VX}
 T {common mode: RC1, RC2 carry about 75 uA each at VCC - 0.3 V} 200 -690 0 0 0.25 0.25 {}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 500 -630 0 0 {name=l17 lab=VCC}
 C {lab_pin.sym} 460 -600 0 0 {name=l18 lab=ENSB}
 C {lab_pin.sym} 500 -570 0 0 {name=l19 lab=U1}
 C {lab_pin.sym} 500 -600 0 0 {name=l20 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 -480 0 0 {name=MB1 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 -480 0 0 {name=MB1 l=1u w=72u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 -510 0 0 {name=l21 lab=U1}
 C {lab_pin.sym} 460 -480 0 0 {name=l22 lab=PBIAS}
 C {lab_pin.sym} 500 -450 0 0 {name=l23 lab=VCP}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 660 -630 0 0 {name=l29 lab=VCC}
 C {lab_pin.sym} 620 -600 0 0 {name=l30 lab=ENSB}
 C {lab_pin.sym} 660 -570 0 0 {name=l31 lab=U2}
 C {lab_pin.sym} 660 -600 0 0 {name=l32 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -480 0 0 {name=MB2 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -480 0 0 {name=MB2 l=1u w=72u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -510 0 0 {name=l33 lab=U2}
 C {lab_pin.sym} 620 -480 0 0 {name=l34 lab=PBIAS}
 C {lab_pin.sym} 660 -450 0 0 {name=l35 lab=VCN}
@@ -78,17 +78,54 @@ C {lab_pin.sym} 660 -360 0 0 {name=l40 lab=VCC}
 
 T {INPUT PAIR} -640 -240 0 0 0.4 0.4 {}
 T {Ic9 - Ic10 = 2 (VF - VREF) / R2, Q9 steals from VCN} -640 -210 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} -560 -60 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
+T {Q10D takes a quarter of Q10's current from VX, so Id1 + Id2 falls as VF rises and a expands toward +1} -1040 140 0 0 0.25 0.25 {}
+T {MT10 wider than MT9 to offset Q10D's share, a = 0 near VF = 1.85 V} -1040 170 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} -560 -60 0 0 {name=Q9A model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -540 -90 0 0 {name=l41 lab=K9}
 C {lab_pin.sym} -580 -60 0 0 {name=l42 lab=VF}
 C {lab_pin.sym} -540 -30 0 0 {name=l43 lab=E9}
 C {lab_pin.sym} -540 -60 0 0 {name=l44 lab=GND}
-C {sg13g2_pr/npn13G2.sym} -360 -60 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -360 -60 0 0 {name=Q10A model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -340 -90 0 0 {name=l45 lab=K10}
 C {lab_pin.sym} -380 -60 0 0 {name=l46 lab=VREF}
 C {lab_pin.sym} -340 -30 0 0 {name=l47 lab=E10}
 C {lab_pin.sym} -340 -60 0 0 {name=l48 lab=GND}
-T {same width as RS, so a depends on RS/R2 and VREF only} -460 120 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} -1000 -60 0 0 {name=Q9B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -980 -90 0 0 {name=l300 lab=K9}
+C {lab_pin.sym} -1020 -60 0 0 {name=l301 lab=VF}
+C {lab_pin.sym} -980 -30 0 0 {name=l302 lab=E9}
+C {lab_pin.sym} -980 -60 0 0 {name=l303 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -900 -60 0 0 {name=Q9C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -880 -90 0 0 {name=l304 lab=K9}
+C {lab_pin.sym} -920 -60 0 0 {name=l305 lab=VF}
+C {lab_pin.sym} -880 -30 0 0 {name=l306 lab=E9}
+C {lab_pin.sym} -880 -60 0 0 {name=l307 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -800 -60 0 0 {name=Q9D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -780 -90 0 0 {name=l308 lab=K9}
+C {lab_pin.sym} -820 -60 0 0 {name=l309 lab=VF}
+C {lab_pin.sym} -780 -30 0 0 {name=l310 lab=E9}
+C {lab_pin.sym} -780 -60 0 0 {name=l311 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -1000 80 0 0 {name=Q10B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -980 50 0 0 {name=l312 lab=K10}
+C {lab_pin.sym} -1020 80 0 0 {name=l313 lab=VREF}
+C {lab_pin.sym} -980 110 0 0 {name=l314 lab=E10}
+C {lab_pin.sym} -980 80 0 0 {name=l315 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -900 80 0 0 {name=Q10C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -880 50 0 0 {name=l316 lab=K10}
+C {lab_pin.sym} -920 80 0 0 {name=l317 lab=VREF}
+C {lab_pin.sym} -880 110 0 0 {name=l318 lab=E10}
+C {lab_pin.sym} -880 80 0 0 {name=l319 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -800 80 0 0 {name=Q10D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -780 50 0 0 {name=l320 lab=KX}
+C {lab_pin.sym} -820 80 0 0 {name=l321 lab=VREF}
+C {lab_pin.sym} -780 110 0 0 {name=l322 lab=E10}
+C {lab_pin.sym} -780 80 0 0 {name=l323 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 -60 0 0 {name=MCX l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -90 0 0 {name=l324 lab=VX}
+C {lab_pin.sym} 140 -60 0 0 {name=l325 lab=G10}
+C {lab_pin.sym} 180 -30 0 0 {name=l326 lab=KX}
+C {lab_pin.sym} 180 -60 0 0 {name=l327 lab=GND}
+T {same width as RS, so the slope of a depends on RS/R2 and VREF only} -460 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -440 60 0 0 {name=R2 w=1u l=16.27u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -440 30 0 0 {name=l49 lab=E9}
 C {lab_pin.sym} -440 90 0 0 {name=l50 lab=E10}
@@ -107,7 +144,7 @@ C {lab_pin.sym} -340 170 0 0 {name=l59 lab=E10}
 C {lab_pin.sym} -380 200 0 0 {name=l60 lab=ENS}
 C {lab_pin.sym} -340 230 0 0 {name=l61 lab=T10}
 C {lab_pin.sym} -340 200 0 0 {name=l62 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} -360 320 0 0 {name=MT10 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -360 320 0 0 {name=MT10 l=1u w=28u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -340 290 0 0 {name=l63 lab=T10}
 C {lab_pin.sym} -380 320 0 0 {name=l64 lab=NBIAS}
 C {lab_pin.sym} -340 350 0 0 {name=l65 lab=GND}

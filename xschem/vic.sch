@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {Q5 Q6: Nx=2 at 2.8 mA, re small against the 0.5 pF of C1 at 3 GHz} -60 -100 0 0 0.25 0.25 {}
+T {Q5 Q6: four Nx=1 each, RE 7 Ohm beside VT/Ie of 9 Ohm, so less VIC loss per unit of Im(Y)} -60 -100 0 0 0.25 0.25 {}
 T {C1 0.55 pF: k C1 about 0.3 pF at the tank, for 1.14 at code 7, slow corner} 100 230 0 0 0.25 0.25 {}
-T {Splitters Nx=2: at Nx=1 the 2.66 mA leg reaches the fT knee and a compresses} 0 -330 0 0 0.25 0.25 {}
+T {Splitters four Nx=1 each: I1 RE/VT about 0.8, so the AC split of the C1 current stays near the DC split} 0 -330 0 0 0.25 0.25 {}
 T {I1 = I2 = 2.8 mA: C1 current is 2.3 mA peak at 3 GHz and 0.26 V emitter swing} -60 620 0 0 0.25 0.25 {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=TANKP}
 C {iopin.sym} -700 -480 0 0 {name=p2 lab=TANKN}
@@ -17,39 +17,129 @@ C {iopin.sym} -700 -400 0 0 {name=p6 lab=VCN}
 C {iopin.sym} -700 -380 0 0 {name=p7 lab=NBIAS}
 C {iopin.sym} -700 -360 0 0 {name=p8 lab=ENS}
 C {iopin.sym} -700 -340 0 0 {name=p9 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=XP}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SHP}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=EP}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=XN}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=SHN}
-C {lab_pin.sym} 320 30 0 1 {name=l7 lab=EM}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -700 -250 0 0 {name=Q1A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -680 -280 0 1 {name=l200 lab=TANKN}
+C {lab_pin.sym} -720 -250 0 0 {name=l201 lab=VCP}
+C {lab_pin.sym} -680 -220 0 1 {name=l202 lab=XP}
+C {lab_pin.sym} -680 -250 0 1 {name=l203 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -600 -250 0 0 {name=Q1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -580 -280 0 1 {name=l204 lab=TANKN}
+C {lab_pin.sym} -620 -250 0 0 {name=l205 lab=VCP}
+C {lab_pin.sym} -580 -220 0 1 {name=l206 lab=XP}
+C {lab_pin.sym} -580 -250 0 1 {name=l207 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -500 -250 0 0 {name=Q1C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -480 -280 0 1 {name=l208 lab=TANKN}
+C {lab_pin.sym} -520 -250 0 0 {name=l209 lab=VCP}
+C {lab_pin.sym} -480 -220 0 1 {name=l210 lab=XP}
+C {lab_pin.sym} -480 -250 0 1 {name=l211 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -400 -250 0 0 {name=Q1D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -380 -280 0 1 {name=l212 lab=TANKN}
+C {lab_pin.sym} -420 -250 0 0 {name=l213 lab=VCP}
+C {lab_pin.sym} -380 -220 0 1 {name=l214 lab=XP}
+C {lab_pin.sym} -380 -250 0 1 {name=l215 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -300 -250 0 0 {name=Q2A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -280 -280 0 1 {name=l216 lab=TANKP}
+C {lab_pin.sym} -320 -250 0 0 {name=l217 lab=VCN}
+C {lab_pin.sym} -280 -220 0 1 {name=l218 lab=XP}
+C {lab_pin.sym} -280 -250 0 1 {name=l219 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -200 -250 0 0 {name=Q2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -180 -280 0 1 {name=l220 lab=TANKP}
+C {lab_pin.sym} -220 -250 0 0 {name=l221 lab=VCN}
+C {lab_pin.sym} -180 -220 0 1 {name=l222 lab=XP}
+C {lab_pin.sym} -180 -250 0 1 {name=l223 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -100 -250 0 0 {name=Q2C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -80 -280 0 1 {name=l224 lab=TANKP}
+C {lab_pin.sym} -120 -250 0 0 {name=l225 lab=VCN}
+C {lab_pin.sym} -80 -220 0 1 {name=l226 lab=XP}
+C {lab_pin.sym} -80 -250 0 1 {name=l227 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 0 -250 0 0 {name=Q2D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -280 0 1 {name=l228 lab=TANKP}
+C {lab_pin.sym} -20 -250 0 0 {name=l229 lab=VCN}
+C {lab_pin.sym} 20 -220 0 1 {name=l230 lab=XP}
+C {lab_pin.sym} 20 -250 0 1 {name=l231 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 100 -250 0 0 {name=Q3A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 120 -280 0 1 {name=l232 lab=TANKP}
+C {lab_pin.sym} 80 -250 0 0 {name=l233 lab=VCP}
+C {lab_pin.sym} 120 -220 0 1 {name=l234 lab=XN}
+C {lab_pin.sym} 120 -250 0 1 {name=l235 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 200 -250 0 0 {name=Q3B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 -280 0 1 {name=l236 lab=TANKP}
+C {lab_pin.sym} 180 -250 0 0 {name=l237 lab=VCP}
+C {lab_pin.sym} 220 -220 0 1 {name=l238 lab=XN}
+C {lab_pin.sym} 220 -250 0 1 {name=l239 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 300 -250 0 0 {name=Q3C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 -280 0 1 {name=l240 lab=TANKP}
+C {lab_pin.sym} 280 -250 0 0 {name=l241 lab=VCP}
+C {lab_pin.sym} 320 -220 0 1 {name=l242 lab=XN}
+C {lab_pin.sym} 320 -250 0 1 {name=l243 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 400 -250 0 0 {name=Q3D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 -280 0 1 {name=l244 lab=TANKP}
+C {lab_pin.sym} 380 -250 0 0 {name=l245 lab=VCP}
+C {lab_pin.sym} 420 -220 0 1 {name=l246 lab=XN}
+C {lab_pin.sym} 420 -250 0 1 {name=l247 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 500 -250 0 0 {name=Q4A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 520 -280 0 1 {name=l248 lab=TANKN}
+C {lab_pin.sym} 480 -250 0 0 {name=l249 lab=VCN}
+C {lab_pin.sym} 520 -220 0 1 {name=l250 lab=XN}
+C {lab_pin.sym} 520 -250 0 1 {name=l251 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 600 -250 0 0 {name=Q4B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 -280 0 1 {name=l252 lab=TANKN}
+C {lab_pin.sym} 580 -250 0 0 {name=l253 lab=VCN}
+C {lab_pin.sym} 620 -220 0 1 {name=l254 lab=XN}
+C {lab_pin.sym} 620 -250 0 1 {name=l255 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 700 -250 0 0 {name=Q4C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 720 -280 0 1 {name=l256 lab=TANKN}
+C {lab_pin.sym} 680 -250 0 0 {name=l257 lab=VCN}
+C {lab_pin.sym} 720 -220 0 1 {name=l258 lab=XN}
+C {lab_pin.sym} 720 -250 0 1 {name=l259 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 800 -250 0 0 {name=Q4D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 -280 0 1 {name=l260 lab=TANKN}
+C {lab_pin.sym} 780 -250 0 0 {name=l261 lab=VCN}
+C {lab_pin.sym} 820 -220 0 1 {name=l262 lab=XN}
+C {lab_pin.sym} 820 -250 0 1 {name=l263 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -300 0 0 0 {name=Q5A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -280 -30 0 1 {name=l264 lab=XP}
+C {lab_pin.sym} -320 0 0 0 {name=l265 lab=SHP}
+C {lab_pin.sym} -280 30 0 1 {name=l266 lab=EP}
+C {lab_pin.sym} -280 0 0 1 {name=l267 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -200 0 0 0 {name=Q5B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -180 -30 0 1 {name=l268 lab=XP}
+C {lab_pin.sym} -220 0 0 0 {name=l269 lab=SHP}
+C {lab_pin.sym} -180 30 0 1 {name=l270 lab=EP}
+C {lab_pin.sym} -180 0 0 1 {name=l271 lab=GND}
+C {sg13g2_pr/npn13G2.sym} -100 0 0 0 {name=Q5C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -80 -30 0 1 {name=l272 lab=XP}
+C {lab_pin.sym} -120 0 0 0 {name=l273 lab=SHP}
+C {lab_pin.sym} -80 30 0 1 {name=l274 lab=EP}
+C {lab_pin.sym} -80 0 0 1 {name=l275 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q5D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -30 0 1 {name=l276 lab=XP}
+C {lab_pin.sym} -20 0 0 0 {name=l277 lab=SHP}
+C {lab_pin.sym} 20 30 0 1 {name=l278 lab=EP}
+C {lab_pin.sym} 20 0 0 1 {name=l279 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q6A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 120 -30 0 1 {name=l280 lab=XN}
+C {lab_pin.sym} 80 0 0 0 {name=l281 lab=SHN}
+C {lab_pin.sym} 120 30 0 1 {name=l282 lab=EM}
+C {lab_pin.sym} 120 0 0 1 {name=l283 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q6B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 -30 0 1 {name=l284 lab=XN}
+C {lab_pin.sym} 180 0 0 0 {name=l285 lab=SHN}
+C {lab_pin.sym} 220 30 0 1 {name=l286 lab=EM}
+C {lab_pin.sym} 220 0 0 1 {name=l287 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q6C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 -30 0 1 {name=l288 lab=XN}
+C {lab_pin.sym} 280 0 0 0 {name=l289 lab=SHN}
+C {lab_pin.sym} 320 30 0 1 {name=l290 lab=EM}
+C {lab_pin.sym} 320 0 0 1 {name=l291 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q6D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 -30 0 1 {name=l292 lab=XN}
+C {lab_pin.sym} 380 0 0 0 {name=l293 lab=SHN}
+C {lab_pin.sym} 420 30 0 1 {name=l294 lab=EM}
+C {lab_pin.sym} 420 0 0 1 {name=l295 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 150 200 0 0 {name=C1 model=cap_cmim w=19.1e-6 l=19.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 150 170 0 0 {name=l9 lab=EP}
 C {lab_pin.sym} 150 230 0 0 {name=l10 lab=EM}
-C {sg13g2_pr/npn13G2.sym} -100 -250 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} -80 -280 0 1 {name=l11 lab=TANKN}
-C {lab_pin.sym} -120 -250 0 0 {name=l12 lab=VCP}
-C {lab_pin.sym} -80 -220 0 1 {name=l13 lab=XP}
-C {lab_pin.sym} -80 -250 0 1 {name=l14 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 50 -250 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 70 -280 0 1 {name=l15 lab=TANKP}
-C {lab_pin.sym} 30 -250 0 0 {name=l16 lab=VCN}
-C {lab_pin.sym} 70 -220 0 1 {name=l17 lab=XP}
-C {lab_pin.sym} 70 -250 0 1 {name=l18 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 250 -250 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 270 -280 0 1 {name=l19 lab=TANKP}
-C {lab_pin.sym} 230 -250 0 0 {name=l20 lab=VCP}
-C {lab_pin.sym} 270 -220 0 1 {name=l21 lab=XN}
-C {lab_pin.sym} 270 -250 0 1 {name=l22 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 400 -250 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 420 -280 0 1 {name=l23 lab=TANKN}
-C {lab_pin.sym} 380 -250 0 0 {name=l24 lab=VCN}
-C {lab_pin.sym} 420 -220 0 1 {name=l25 lab=XN}
-C {lab_pin.sym} 420 -250 0 1 {name=l26 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MS1 l=0.45u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l31 lab=EP}
 C {lab_pin.sym} -20 400 0 0 {name=l32 lab=ENS}
