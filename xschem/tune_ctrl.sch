@@ -125,8 +125,8 @@ C {lab_pin.sym} 180 -90 0 0 {name=l324 lab=VX}
 C {lab_pin.sym} 140 -60 0 0 {name=l325 lab=G10}
 C {lab_pin.sym} 180 -30 0 0 {name=l326 lab=KX}
 C {lab_pin.sym} 180 -60 0 0 {name=l327 lab=GND}
-T {same width as RS, so the slope of a depends on RS/R2 and VREF only} -460 120 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -440 60 0 0 {name=R2 w=1u l=16.27u model=rppd body=GND spiceprefix=X b=0 m=1}
+T {R2 14 um, same width as RS: a spans about -0.92 to +0.97 over VF at typical} -460 120 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -440 60 0 0 {name=R2 w=1u l=14u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -440 30 0 0 {name=l49 lab=E9}
 C {lab_pin.sym} -440 90 0 0 {name=l50 lab=E10}
 C {sg13g2_pr/sg13_hv_nmos.sym} -560 200 0 0 {name=MS9 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
