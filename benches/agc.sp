@@ -7,6 +7,8 @@ boxwood agc bench: VF step in mid-band, envelope ringing
 
 .control
 option method=gear reltol=1e-4 gmin=1e-11
+alterparam bgtemp=$temp
+reset
 tran 10p 110n 0 10p
 write agc.raw
 .endc

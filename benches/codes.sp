@@ -8,6 +8,7 @@ boxwood codes bench: every trim code at mid-scale VF
 
 .control
 option method=gear reltol=1e-4 gmin=1e-11
+alterparam bgtemp=$temp
 foreach c 0 1 2 3 4 5 6 7
   alterparam code=$c
   reset

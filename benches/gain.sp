@@ -7,6 +7,7 @@ boxwood gain bench: code 4, six points over the middle 80% of VF
 
 .control
 option method=gear reltol=1e-4 gmin=1e-11
+alterparam bgtemp=$temp
 foreach v 1.32 1.512 1.704 1.896 2.088 2.28
   alterparam vf=$v
   reset

@@ -7,6 +7,8 @@ boxwood pushing bench: code 4 at mid-scale VF, two supplies
 
 .control
 option method=gear reltol=1e-4 gmin=1e-11
+alterparam bgtemp=$temp
+reset
 tran 10p 55n 0 10p
 write pushing_a.raw
 let supply_a = v(vcc)[0]

@@ -8,6 +8,8 @@ boxwood startup bench: EN step with a 1 mV kick, code 0, VF at its top
 
 .control
 option method=gear reltol=1e-4 gmin=1e-11
+alterparam bgtemp=$temp
+reset
 tran 10p 55n 0 10p
 write startup.raw
 * bias wake-up: ENS at 90% of the supply

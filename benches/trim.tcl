@@ -1,7 +1,7 @@
 # Production trim at one process and supply: one measurement at 27 C and mid-scale VF,
 # the trim procedure's code, then both ends of VF at -40 and 85 C.
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tools fmeter.tcl]
+source [file join $root benches post common.tcl]
 source [file join $root tools trim.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -21,9 +21,9 @@ if {![regexp -line {^\.temp } $header]} {
 
 # One deck a temperature; each run writes its own raw file
 proc simulate {name temp code vfs} {
-    global root folder header
+    global root folder header vrefs
     regsub -line -all {^\.temp .*$} $header ".temp $temp" text
-    set runs {}
+    set runs "alterparam bgtemp=\$temp\n"
     foreach vf $vfs {
         append runs "alterparam vf=$vf\nreset\ntran 10p 55n 0 10p\nwrite ${name}_vf$vf.raw\n"
     }
@@ -74,13 +74,16 @@ $runs.endc
     }
     set frequencies {}
     foreach vf $vfs {
-        set result [fmeter::measure [file join $folder ${name}_vf$vf.raw] v(xdut.tankp) v(xdut.tankn) 45e-9 55e-9]
+        set file [file join $folder ${name}_vf$vf.raw]
+        set result [fmeter::measure $file v(xdut.tankp) v(xdut.tankn) 45e-9 55e-9]
         lappend frequencies [dict get $result f_hz]
+        lappend vrefs [vref_window $file 45e-9 55e-9 $temp]
     }
     return $frequencies
 }
 
 cd $folder
+set vrefs {}
 set fmeas [lindex [simulate measure 27 4 1.8] 0]
 set choice [trim::choose $fmeas 4 [file join $root tools trim.params]]
 set code [dict get $choice code]
@@ -99,3 +102,4 @@ foreach temp {-40 85} {
 }
 puts "fmin_worst_mhz = [fmeter::Format [lindex [fmeter::worst greatest $lows] 0]]"
 puts "fmax_worst_mhz = [fmeter::Format [lindex [fmeter::worst least $highs] 0]]"
+print_vref $vrefs

@@ -8,6 +8,7 @@ boxwood tuning bench: codes 0 and 7 across VF
 
 .control
 option method=gear reltol=1e-4 gmin=1e-11
+alterparam bgtemp=$temp
 foreach c 0 7
   foreach v 1.2 1.6 2.0 2.4
     alterparam code=$c

@@ -14,3 +14,9 @@ foreach code {0 1 2 3 4 5 6 7} {
     set previous $f
 }
 figure codes_ok $ok
+
+set files {}
+foreach code {0 1 2 3 4 5 6 7} {
+    lappend files [run_file codes_c$code.raw]
+}
+report_vref $files

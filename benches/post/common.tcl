@@ -34,17 +34,100 @@ proc hbt_pairs {} {
     return $pairs
 }
 
-# Greatest VCE over one raw file; an emitter on ground reads as 0 V
-proc vce_max {file} {
+# Greatest VCE over one raw file, or over the points from one time to another; an emitter on
+# ground reads as 0 V
+proc vce_max {file {from {}} {to {}}} {
     set vectors {}
     foreach pair [hbt_pairs] {
         foreach name $pair {
             if {$name ne "v(0)" && $name ni $vectors} { lappend vectors $name }
         }
     }
-    set raw [fmeter::read_raw $file {*}$vectors]
+    set raw [slice [fmeter::read_raw $file {*}$vectors] $from $to]
     set zeros {}
     foreach value [dict get $raw [lindex $vectors 0]] { lappend zeros 0.0 }
     dict set raw v(0) $zeros
     return [fmeter::vce_max $raw [hbt_pairs]]
+}
+
+# Keeps the points of every vector of a raw dict from one time to another; an empty bound is open
+proc slice {raw from to} {
+    if {$from eq "" && $to eq ""} {
+        return $raw
+    }
+    set keep {}
+    set index 0
+    foreach t [dict get $raw time] {
+        if {($from eq "" || $t >= $from) && ($to eq "" || $t <= $to)} {
+            lappend keep $index
+        }
+        incr index
+    }
+    if {[llength $keep] == 0} {
+        error "no point between $from and $to s"
+    }
+    set result [dict create]
+    dict for {name vector} $raw {
+        set kept {}
+        foreach index $keep {
+            lappend kept [lindex $vector $index]
+        }
+        dict set result $name $kept
+    }
+    return $result
+}
+
+# VREF in a window against the settled level that the deck held for its operating point.
+# Returns a dict with window_v, final_v and error_pct (distance, in percent of the final level).
+# The run temperature defaults to SIGNOFF_TEMP where it is set.
+proc vref_window {file from to {run_temp {}}} {
+    if {$run_temp eq "" && [info exists ::env(SIGNOFF_TEMP)]} {
+        set run_temp $::env(SIGNOFF_TEMP)
+    }
+    set raw [fmeter::read_raw $file v(xdut.vref) v(bgfinal) v(bgtemp)]
+    set temperature [lindex [dict get $raw v(bgtemp)] 0]
+    if {$run_temp ne "" && abs($temperature - $run_temp) > 0.01} {
+        error "$file: bandgap levels taken at $temperature C for a run at $run_temp C"
+    }
+    set times {}
+    set values {}
+    foreach t [dict get $raw time] v [dict get $raw v(xdut.vref)] {
+        if {$t >= $from && $t <= $to} {
+            lappend times $t
+            lappend values $v
+        }
+    }
+    if {[llength $times] < 3} {
+        error "$file: fewer than 3 points of VREF between $from and $to s"
+    }
+    set final [lindex [dict get $raw v(bgfinal)] 0]
+    if {$final <= 0} {
+        error "$file: no settled VREF level in the run"
+    }
+    set window [fmeter::Mean $times $values]
+    return [dict create window_v $window final_v $final error_pct [expr {100.0 * abs($window - $final) / $final}]]
+}
+
+# Prints VREF of the run that is furthest from its settled level
+proc report_vref {files {from {}} {to {}}} {
+    if {$from eq ""} { set from $::window_from }
+    if {$to eq ""} { set to $::window_to }
+    set results {}
+    foreach file $files {
+        lappend results [vref_window $file $from $to]
+    }
+    print_vref $results
+}
+
+proc print_vref {results} {
+    set named {}
+    set index 0
+    foreach result $results {
+        lappend named $index [dict get $result error_pct]
+        incr index
+    }
+    set worst [lindex $results [lindex [fmeter::worst greatest $named] 1]]
+    figure vref_window_v [dict get $worst window_v]
+    figure vref_final_v [dict get $worst final_v]
+    figure vref_error_pct [dict get $worst error_pct]
 }

@@ -2,7 +2,9 @@ source [file join [file dirname [info script]] common.tcl]
 
 set points {1.32 1.512 1.704 1.896 2.088 2.28}
 set frequencies {}
+set files {}
 foreach vf $points {
+    lappend files [run_file gain_vf$vf.raw]
     set result [fmeter::measure [run_file gain_vf$vf.raw] $::pos $::neg $::window_from $::window_to]
     lappend frequencies [dict get $result f_hz]
 }
@@ -21,3 +23,4 @@ foreach gain $gains {
 }
 figure gain_mean_mhz_per_v $mean
 figure deviation_pct [lindex [fmeter::worst greatest $deviations] 0]
+report_vref $files

@@ -12,3 +12,4 @@ if {![regexp {supply_a_v = (\S+)} $text -> supplyA] || ![regexp {supply_b_v = (\
 }
 set slope [expr {([lindex $frequencies 1] - [lindex $frequencies 0]) / ($supplyB - $supplyA) / 1e6}]
 figure mhz_per_v [expr {abs($slope)}]
+report_vref [list [run_file pushing_a.raw] [run_file pushing_b.raw]]
