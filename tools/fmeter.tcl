@@ -450,6 +450,42 @@ proc fmeter::ringing {times values step} {
     return [expr {100.0 * $second / $first}]
 }
 
+# Least swing in the window of the given length that ends delay seconds after a step. A window
+# with no whole cycle, as after the oscillation stops, reads as half its peak-to-peak value.
+proc fmeter::swing_after {times values step delay length} {
+    set to [expr {$step + $delay}]
+    set from [expr {$to - $length}]
+    if {$length <= 0 || $from < $step} {
+        Fail "window of $length s ending $delay s after the step does not follow the step"
+    }
+    if {$to > [lindex $times end]} {
+        Fail "window ending at $to s is past the end of the run at [lindex $times end] s"
+    }
+    return [window_swing $times $values $from $to]
+}
+
+# Least swing over [from, to], or half the peak-to-peak value where the window holds no
+# whole cycle.
+proc fmeter::window_swing {times values from to} {
+    set window {}
+    set signal {}
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            lappend window $t
+            lappend signal $v
+        }
+    }
+    if {[llength $window] < 3} {
+        Fail "window \[$from, $to\] holds fewer than 3 points"
+    }
+    set cycles [cycles $window $signal]
+    if {[llength $cycles]} {
+        return [CycleSwing $cycles]
+    }
+    set sorted [lsort -real $signal]
+    return [expr {0.5 * ([lindex $sorted end] - [lindex $sorted 0])}]
+}
+
 # Greatest v(c) - v(e) over the run for a list of {collector emitter} pairs.
 # Returns {value collector:emitter}.
 proc fmeter::vce_max {raw pairs} {
