@@ -3,6 +3,7 @@ source [file join $::root tools trim.tcl]
 set trimTool [file join $::root tools trim.tcl]
 set unitParams [file join $::root tests cases trim_unit.params]
 set planParams [file join $::root tests cases trim_plan.params]
+set staleParams [file join $::root tests cases trim_first_landing.params]
 
 proc trim_run {args} {
     set run [run_tool $::trimTool {*}$args]
@@ -14,7 +15,8 @@ proc trim_run {args} {
 
 # KNOWN ANSWERS
 # trim_unit.params has 4 pi^2 L = 1e-6, so f/GHz = 1/sqrt(C/pF), bits of 0.1,
-# 0.2 and 0.4 pF, tuning of -0.2 and +0.2 pF and a 1 GHz target. A code with
+# 0.2 and 0.4 pF, tuning of -0.2 and +0.2 pF, a 1 GHz target and a band of
+# 0.95 to 1.05 GHz, which a code covers for C from 0.908 to 1.107 pF. A code with
 # capacitance C has fmin fmax = 1/sqrt((C - 0.2)(C + 0.2)), so its log distance
 # is |ln(C^2 - 0.04)| / 4.
 #
@@ -57,19 +59,50 @@ case trim.command_line {
 # BANK ENDS
 
 case trim.high_fmeas_takes_code7 {
-    # 2 GHz at code 0 is a 0.25 pF tank, every code centres above 1 GHz
+    # 2 GHz at code 0 is a 0.25 pF tank, every code centres above 1 GHz and code 7 still covers
     expect_equal [dict get [trim_run 2e9 0 --params $unitParams] code] 7 "code for 2 GHz"
-    expect_equal [dict get [trim_run 3.2e9 0 --params $planParams] code] 7 "code for 3.2 GHz, plan values"
+    expect_equal [dict get [trim_run 3.05e9 0 --params $planParams] code] 7 "code for 3.05 GHz, plan values"
 }
 
 case trim.low_fmeas_takes_code0 {
-    # 0.5 GHz at code 7 is a 4 pF tank, every code centres below 1 GHz
-    expect_equal [dict get [trim_run 0.5e9 7 --params $unitParams] code] 0 "code for 0.5 GHz"
-    expect_equal [dict get [trim_run 1.9e9 7 --params $planParams] code] 0 "code for 1.9 GHz, plan values"
+    # 1/sqrt(1.78) GHz at code 7 is a 1.08 pF tank at code 0, which centres below 1 GHz
+    # and still covers, with fmin = 1/sqrt(1.28) GHz and fmax = 1/sqrt(0.88) GHz
+    set values [trim_run [format %.17g [expr {1e9 / sqrt(1.78)}]] 7 --params $unitParams]
+    expect_equal [dict get $values code] 0 "code for a 1.08 pF tank"
+    expect_close [dict get $values fmin_mhz] 883.8835 1e-6 fmin_mhz
+    expect_close [dict get $values fmax_mhz] 1066.0036 1e-6 fmax_mhz
+    expect_equal [dict get [trim_run 2.179e9 7 --params $planParams] code] 0 "code for 2.179 GHz, plan values"
+}
+
+# OUT OF REACH
+# The first landing's parameters at 2.2 GHz, code 0: code 0 is the best-centred code and
+# reaches only 2071.6 to 2330.6 MHz.
+
+case trim.first_landing_out_of_reach {
+    expect_tool_error 1 "trim: no code covers 2400.0 to 2600.0 MHz for FMEAS 2.2e9 Hz at code 0*code 0 reaches 2071.6 to 2330.6 MHz" \
+        $trimTool 2.2e9 0 --params $staleParams
+    set values [trim_run 2.46e9 4 --params $staleParams]
+    expect_equal [dict get $values code] 3 "code for 2.46 GHz at code 4"
+}
+
+case trim.bank_ends_out_of_reach {
+    # a 3.3 pF tank at code 0 and a 0.25 pF one at code 7 are beyond both ends
+    expect_tool_error 1 "trim: no code covers 950.0 to 1050.0 MHz*best-centred code 0*" $trimTool 0.5e9 7 --params $unitParams
+    expect_tool_error 1 "trim: no code covers 950.0 to 1050.0 MHz*best-centred code 7*" $trimTool 4e9 0 --params $unitParams
+    expect_tool_error 1 "trim: no code covers 2400.0 to 2600.0 MHz*best-centred code 7*" $trimTool 3.2e9 0 --params $planParams
+    expect_error {trim::choose 0.5e9 7 $unitParams} "*no code covers*"
+}
+
+case trim.just_inside_and_outside {
+    # Code 0 covers the band for a base of 0.908 to 1.107 pF. Measured at code 0 the
+    # base is 1/f^2, so 1.10 pF passes and 1.115 pF fails.
+    expect_equal [dict get [trim_run [format %.17g [expr {1e9 / sqrt(1.10)}]] 0 --params $unitParams] code] 0 "code for 1.10 pF"
+    expect_tool_error 1 "trim: no code covers*" $trimTool [format %.17g [expr {1e9 / sqrt(1.115)}]] 0 --params $unitParams
 }
 
 # CONSISTENCY
-# A synthetic tank measured at each code in turn must give the same choice.
+# A synthetic tank measured at each code in turn must give the same choice, or fail the
+# same way when it is out of reach.
 proc tank_frequency {params base code} {
     set capacitance [expr {$base + [trim::BankCapacitance $params $code]}]
     return [expr {1.0 / (2 * acos(-1) * sqrt([dict get $params l_tank_h] * $capacitance))}]
@@ -82,7 +115,14 @@ case trim.any_measured_code {
         foreach base $bases {
             set chosen {}
             for {set code 0} {$code < 8} {incr code} {
-                lappend chosen [dict get [trim::choose [tank_frequency $params $base $code] $code $params] code]
+                if {[catch {trim::choose [tank_frequency $params $base $code] $code $params} result]} {
+                    if {![string match "*no code covers*" $result]} {
+                        error $result
+                    }
+                    lappend chosen none
+                } else {
+                    lappend chosen [dict get $result code]
+                }
             }
             if {[llength [lsort -unique $chosen]] != 1} {
                 error "[file tail $file], base $base: codes $chosen"
@@ -90,7 +130,7 @@ case trim.any_measured_code {
             lappend codes [lindex $chosen 0]
         }
         # the bases must span the bank, or the check proves little
-        if {[llength [lsort -unique $codes]] < 3} {
+        if {[llength [lsearch -all -inline -not [lsort -unique $codes] none]] < 3} {
             error "[file tail $file]: bases only reach codes $codes"
         }
     }
@@ -127,6 +167,10 @@ case trim.bad_params {
     close $chan
     expect_tool_error 1 "trim: *missing c_bit1_f*" $trimTool 2.46e9 4 --params [file join $::tmpdir no_bit1.params]
     expect_tool_error 1 "trim: cannot read params file*" $trimTool 2.46e9 4 --params [file join $::tmpdir absent.params]
+    set chan [open [file join $::tmpdir swapped_band.params] w]
+    puts -nonewline $chan [string map {"f_band_low_hz   0.95e9" "f_band_low_hz   1.05e9" "f_band_high_hz  1.05e9" "f_band_high_hz  0.95e9"} $text]
+    close $chan
+    expect_tool_error 1 "trim: f_band_low_hz must be*" $trimTool 1e9 0 --params [file join $::tmpdir swapped_band.params]
     expect_error {trim::choose 2.46e9 4 [file join $::tmpdir no_bit1.params]} "*missing c_bit1_f*"
 }
 

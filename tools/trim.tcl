@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval trim {
     variable directory [file dirname [file normalize [info script]]]
-    variable keys {l_tank_h c_bit0_f c_bit1_f c_bit2_f c_tune_low_f c_tune_high_f f_target_hz}
+    variable keys {l_tank_h c_bit0_f c_bit1_f c_bit2_f c_tune_low_f c_tune_high_f f_target_hz f_band_low_hz f_band_high_hz}
 }
 
 proc trim::Fail {message} {
@@ -63,6 +63,9 @@ proc trim::CheckParams {params} {
         if {$c_tune_low_f >= $c_tune_high_f} {
             Fail "c_tune_low_f must be below c_tune_high_f"
         }
+        if {$f_band_low_hz <= 0 || $f_band_low_hz >= $f_band_high_hz} {
+            Fail "f_band_low_hz must be positive and below f_band_high_hz"
+        }
     }
 }
 
@@ -83,7 +86,8 @@ proc trim::Frequency {inductance capacitance} {
 }
 
 # params is a dict from read_params or the name of a params file. Returns a
-# dict with the chosen code and its predicted fmin_hz and fmax_hz.
+# dict with the chosen code and its predicted fmin_hz and fmax_hz. A part whose
+# best-centred code does not reach both edges of the band is an error.
 proc trim::choose {fmeas code params} {
     if {[llength $params] == 1} {
         set params [read_params $params]
@@ -130,6 +134,13 @@ proc trim::choose {fmeas code params} {
     }
     if {$best eq ""} {
         Fail "no code has a tuning range for FMEAS $fmeas Hz at code $code"
+    }
+    set low [dict get $params f_band_low_hz]
+    set high [dict get $params f_band_high_hz]
+    if {[dict get $best fmin_hz] > $low || [dict get $best fmax_hz] < $high} {
+        Fail [format "no code covers %.1f to %.1f MHz for FMEAS %s Hz at code %s, the best-centred code %d reaches %.1f to %.1f MHz" \
+            [expr {$low / 1e6}] [expr {$high / 1e6}] $fmeas $code [dict get $best code] \
+            [expr {[dict get $best fmin_hz] / 1e6}] [expr {[dict get $best fmax_hz] / 1e6}]]
     }
     return $best
 }
