@@ -26,7 +26,7 @@ build/netlist/hbt_pairs.txt: tools/hbtlist.tcl spice/boxwood_vco.spice $(NETLIST
 	tclsh tools/hbtlist.tcl build/netlist/hbt_save.inc $@ build/netlist/hbt_init.inc spice/boxwood_vco.spice $(NETLISTS) build/netlist/vco_core.spice
 
 # TESTS AND RUNS
-.PHONY: test trim sim-typ corners mc layout model datasheet
+.PHONY: test trim sim-typ corners mc crossings bandgap-levels trim-params layout model datasheet
 
 test:
 	tclsh tests/run.tcl
@@ -40,8 +40,22 @@ sim-typ: all
 corners: all
 	signoff run signoff/boxwood.toml
 
+# 30 fixed-seed mismatch samples of the gain bench and of the tuning ratio at code 7
+SAMPLES := 30
 mc: all
-	signoff sim signoff/boxwood.toml gain --corner typ --samples 8
+	tclsh tools/mc.tcl --samples $(SAMPLES)
+
+# code 0 at VF = 1.2 V and code 7 at VF = 2.4 V, tt, ss and ff at -40 and 85 C and 3.0 and 3.6 V
+ONLY :=
+crossings: all
+	tclsh tools/crossings.tcl $(if $(ONLY),--only "$(ONLY)")
+
+# settled levels of the bias block, which the oscillator benches hold for their operating point
+bandgap-levels: all
+	tclsh tools/bglevels.tcl
+
+trim-params: all
+	tclsh tools/trimparams.tcl
 
 layout model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2

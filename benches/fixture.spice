@@ -39,6 +39,9 @@ ikick xdut.tankn xdut.tankp pulse(0 {kick} {ten} 50p 50p 100p)
 * SETTLED VREF
 * Two isolated sources carry the settled VREF of the levels and their temperature into
 * the raw file, so the post scripts can tell how far VREF is from it in their window.
+* The settled level is the end of the 20 us runs of the bias block alone. A 400 ns run
+* of the whole oscillator (slow_hot, code 4, VF = 1.8 V) ended within 0.002% of it,
+* after a dip of 0.12% in the first 5 ns that took about 100 ns to recover.
 vbgfinal bgfinal 0 {bg_vref}
 vbgtemp bgtemp 0 {bgtemp}
 .save v(xdut.vref) v(bgfinal) v(bgtemp)

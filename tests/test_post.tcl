@@ -136,6 +136,23 @@ case post.vref_worst_both_orders {
     }
 }
 
+case post.vref_sample_name {
+    set result [vref_window [vref_file sample.raw 1.81 27] 39.95e-9 60.05e-9]
+    foreach seed {3 ""} name {vref_from_nominal_pct vref_error_pct} other {vref_error_pct vref_from_nominal_pct} {
+        set ::env(SIGNOFF_SEED) $seed
+        set printed {}
+        interp alias {} figure {} apply {{name value} {uplevel #0 [list lappend printed $name $value]}}
+        try {
+            print_vref [list $result]
+        } finally {
+            interp alias {} figure {}
+            unset ::env(SIGNOFF_SEED)
+        }
+        expect_equal [dict exists $printed $name] 1 "$name printed with seed \"$seed\""
+        expect_equal [dict exists $printed $other] 0 "$other printed with seed \"$seed\""
+    }
+}
+
 case post.vref_wrong_temperature {
     set file [vref_file cold.raw 1.81 -40]
     expect_error {vref_window $file 39.95e-9 60.05e-9 85} "*levels taken at -40*C for a run at 85 C*"

@@ -78,6 +78,7 @@ lappend lines "* at tt, ss and ff (res, cap and hbt typ, wcs and bcs), -40, 27 a
 lappend lines "* Runs in $folder. Levels are interpolated through the three temperatures (quadratic) and"
 lappend lines "* the two supplies (linear), and the process is told apart by the rppd sheet resistance of the"
 lappend lines "* corner library. bgtemp must be set to the run temperature (alterparam bgtemp=\$temp)."
+lappend lines "* bg_vref is also the settled VREF that the benches measure their window against."
 lappend lines ""
 lappend lines ".param bgtemp=27"
 lappend lines ".param bgw_tt={rsh_rppd > 273 || rsh_rppd < 247 ? 0 : 1}"

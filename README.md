@@ -77,8 +77,11 @@ signoff run signoff/boxwood.toml
 | `make test` | tests of the frequency meter and the trim procedure |
 | `make sim-typ` | the tuning bench at the typical corner, f against VF at codes 0 and 7 |
 | `make corners` | the whole sign-off run at its three corners |
-| `make mc` | the gain bench with 8 fixed-seed mismatch samples |
-| `make trim FMEAS=2.46e9 CODE=4` | the production trim code for a measurement at mid-scale VF |
+| `make mc` | the gain bench and the code-7 tuning bench with 30 fixed-seed mismatch samples each, summarised in doc/mismatch.md (`SAMPLES=N` for fewer) |
+| `make crossings` | code 0 at VF = 1.2 V and code 7 at VF = 2.4 V at tt, ss and ff, -40 and 85 C, 3.0 and 3.6 V (24 runs, 6 at a time), recorded in doc/crossings.md |
+| `make trim FMEAS=2.46e9 CODE=4` | the production trim code for a measurement at mid-scale VF; exits 1 when no code covers 2400 to 2600 MHz |
+| `make bandgap-levels` | the settled node levels of the bias block (benches/bandgap_levels.spice), which every oscillator bench holds for its operating point |
+| `make trim-params` | tools/trim.params from the trim_bank AC bench and code-4 runs of the oscillator at typical; run it after `make bandgap-levels` whenever the circuit changes |
 | `make layout`, `make model`, `make datasheet` | not built yet; they say so and fail |
 
 ## Layout of the repository
