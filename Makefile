@@ -15,11 +15,9 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 build/netlist:
 	mkdir -p $@ $@/hier $(HOME)/.xschem
 
-# vco_core keeps only its own subcircuit, since nic and vic come from their own netlists
-build/netlist/vco_core.spice: xschem/vco_core.sch xschem/nic.sym xschem/vic.sym | build/netlist
-	xschem $(XSCHEM_FLAGS) -o build/netlist/hier $<
-	awk '/^\.subckt vco_core/{keep=1} keep{print} keep && /^\.ends/{exit}' build/netlist/hier/vco_core.spice > $@
-	grep -q '^\.ends' $@
+build/netlist/vco_core.spice: xschem/vco_core.sch xschem/vco_core.sym | build/netlist
+	xschem $(XSCHEM_FLAGS) -o build/netlist $<
+	test -s $@
 
 # collector and emitter nets of every HBT, for the VCE maximum of the benches
 build/netlist/hbt_pairs.txt: tools/hbtlist.tcl spice/boxwood_vco.spice $(NETLISTS) build/netlist/vco_core.spice
