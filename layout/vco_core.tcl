@@ -38,6 +38,8 @@ set xSh 65.75
 set xGnd 64.0
 set xBias 62.0
 set xVb 70.25
+set yTieTop 19.5
+set yTieVic -19.3
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set gdsOut [file join $root build layout vco_core.gds]
@@ -75,6 +77,12 @@ proc via {level x1 y1 x2 y2} {
     rect [metal [expr {$level + 1}]] [expr {min($x1,$x2) - $margin}] [expr {min($y1,$y2) - $margin}] \
         [expr {max($x1,$x2) + $margin}] [expr {max($y1,$y2) + $margin}]
     rect via$level $x1 $y1 $x2 $y2
+}
+
+# Metal2 pad on a resistor head, large enough for the minimum area, with a via to metal3
+proc head {x y} {
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via 2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc stack {from to x1 y1 x2 y2} {
@@ -174,7 +182,7 @@ proc mos {name x y l nf sense} {
     rect m1 $first [expr {$y + $w / 2.0 + 0.045}] $last [expr {$y + $w / 2.0 + 0.745}]
     stack 1 3 [expr {$first + 0.2}] [expr {$y + $w / 2.0 + 0.145}] [expr {$last - 0.2}] [expr {$y + $w / 2.0 + 0.645}]
     rect m3 [expr {$first - 0.1}] [lindex $gate 0] [expr {$last + 0.1}] [lindex $gate 1]
-    tie [expr {$first - 0.5}] [expr {$last + 0.5}] [expr {$y - 3.3}]
+    tie [expr {$first - 0.5}] [expr {$last + 0.5}] [expr {$y - 3.7}]
     return [list [expr {$first - 0.1}] [expr {$last + 0.1}] $drain $source $gate]
 }
 
@@ -212,7 +220,7 @@ erase *
 # sense -1 draws the left half (XP, EP, SHP, BP), +1 its mirror image.
 proc half {sense} {
     global size hbtPitch ySplit yNic yVic trackA trackB trackVcp trackVcn trackBase trackVb \
-        trackSh yCaps yC1 yR1 yTails yBias xSh xGnd xBias
+        trackSh yCaps yC1 yR1 yTails yBias xSh xGnd xBias yTieTop yTieVic
     if {$sense < 0} {
         array set net {X XP E EP SH SHP B BP near TANKN far TANKP side L}
         set quad {Q1 Q2 Q2 Q1 Q1 Q2 Q2 Q1}
@@ -278,8 +286,8 @@ proc half {sense} {
     set xRb [expr {$s * 40.0}]
     generate RB[expr {$s < 0 ? 7 : 8}] rppd $xRb 19.5 0 [list w $size(rb_w) l $size(rb_l) bar 0]
     set pinY [expr {$size(rb_l) / 2.0 + 0.24}]
-    via 2 [expr {$xRb - 0.1}] [expr {19.5 - $pinY - 0.1}] [expr {$xRb + 0.1}] [expr {19.5 - $pinY + 0.1}]
-    via 2 [expr {$xRb - 0.1}] [expr {19.5 + $pinY - 0.1}] [expr {$xRb + 0.1}] [expr {19.5 + $pinY + 0.1}]
+    head $xRb [expr {19.5 - $pinY}]
+    head $xRb [expr {19.5 + $pinY}]
 
     # VIC PAIR
     for {set k 0} {$k < $size(vic_units)} {incr k} {
@@ -303,7 +311,7 @@ proc half {sense} {
     # R1 end: metal3 from the SH track down to the resistor head
     set xHead [expr {$s * ($size(r1_l) / 2.0 + 0.2)}]
     rect m3 [expr {$xHead - 0.4}] [expr {$yR1 - 0.4}] [expr {$xHead + 0.4}] [lindex $trackSh 1]
-    via 2 [expr {$xHead - 0.1}] [expr {$yR1 - 0.1}] [expr {$xHead + 0.1}] [expr {$yR1 + 0.1}]
+    head $xHead $yR1
 
     # TAILS
     lassign $yTails yT1 yT2 yT3 yT4 yT5
@@ -344,12 +352,23 @@ proc half {sense} {
         strap_to $row source [expr {$s * $xGnd}]
     }
     trunk [expr {$s * $xBias}] [expr {$yBias - 5.0}] [lindex $rows 0 4 1]
-    trunk [expr {$s * $xGnd}] [expr {$yBias - 4.2}] [expr {$yT1 - 2.9}]
+    trunk [expr {$s * $xGnd}] [expr {$yBias - 4.4}] [expr {$yTieTop + 0.5}]
     foreach y [concat $yTails $yBias] {
-        set tieY [expr {$y - 3.3}]
+        set tieY [expr {$y - 3.7}]
         rect m1 [expr {$s * $xGnd}] [expr {$tieY - 0.3}] [expr {$s * ($y == $yBias ? 60.0 : 13.0)}] [expr {$tieY + 0.3}]
         stack 1 4 [expr {$s * $xGnd - 0.5}] [expr {$tieY - 0.25}] [expr {$s * $xGnd + 0.5}] [expr {$tieY + 0.25}]
     }
+
+    # HBT TIES
+    # The collectors near the axis are over 20 um from the tail ties, so strips
+    # above the NIC row and below the VIC row keep them within reach (LU.b).
+    tie 0.0 [expr {$s * 30.0}] $yTieTop
+    via 1 [expr {$s * 29.0}] [expr {$yTieTop - 0.2}] [expr {$s * 30.0}] [expr {$yTieTop + 0.2}]
+    rect m2 [expr {$s * 29.0}] [expr {$yTieTop - 0.3}] [expr {$s * $xGnd}] [expr {$yTieTop + 0.3}]
+    stack 2 4 [expr {$s * $xGnd - 0.5}] [expr {$yTieTop - 0.25}] [expr {$s * $xGnd + 0.5}] [expr {$yTieTop + 0.25}]
+    tie 0.0 [expr {$s * 30.0}] $yTieVic
+    rect m1 [expr {$s * 30.0}] [expr {$yTieVic - 0.3}] [expr {$s * $xGnd}] [expr {$yTieVic + 0.3}]
+    stack 1 4 [expr {$s * $xGnd - 0.5}] [expr {$yTieVic - 0.25}] [expr {$s * $xGnd + 0.5}] [expr {$yTieVic + 0.25}]
 }
 
 half -1
@@ -383,7 +402,8 @@ stack 3 6 -8.2 [expr {$yVic - 1.5}] -7.0 [expr {$yVic - 0.3}]
 # bottom plate (EM) up to the EM strap on metal5
 rect m5 6.6 [expr {$yC1 + $c1Half - 0.5}] 8.6 [expr {$yVic - 0.6}]
 stack 3 5 7.0 [expr {$yVic - 1.5}] 8.2 [expr {$yVic - 0.3}]
-generate R1 rsil 0 $yR1 90 [list w $size(r1_w) l $size(r1_l) bar 0]
+# no guard ring: its pSD would sit too close to the implant block of rsil
+generate R1 rsil 0 $yR1 90 [list w $size(r1_w) l $size(r1_l) bar 0 guard 0]
 
 # ENS ACROSS THE AXIS
 set ensY [lindex $yTails 0]
@@ -410,8 +430,8 @@ rect m3 -$xBias [expr {$yBias - 5.0}] $xBias [expr {$yBias - 4.2}]
 via 3 [expr {-$xBias - 0.5}] [expr {$yBias - 4.9}] [expr {-$xBias + 0.5}] [expr {$yBias - 4.3}]
 via 3 [expr {$xBias - 0.5}] [expr {$yBias - 4.9}] [expr {$xBias + 0.5}] [expr {$yBias - 4.3}]
 pin NBIAS m3 0 [expr {$yBias - 4.6}]
-rect m1 -60.0 [expr {$yBias - 3.6}] 60.0 [expr {$yBias - 3.0}]
-pin GND m1 0 [expr {$yBias - 3.3}]
+rect m1 -60.0 [expr {$yBias - 4.0}] 60.0 [expr {$yBias - 3.4}]
+pin GND m1 0 [expr {$yBias - 3.7}]
 # VB: switch drain out to the right edge and up
 strap_to $msb drain $xVb
 trunk $xVb [lindex $msb 2 0] [lindex $trackVb 1]
@@ -432,7 +452,7 @@ set xRvb 52.0
 set yRvb [expr {[lindex $trackVb 1] - 0.7 + $size(rvb_l) / 2.0 + 0.24}]
 generate RVB rppd $xRvb $yRvb 0 [list w $size(rvb_w) l $size(rvb_l) bar 0]
 set head [expr {$size(rvb_l) / 2.0 + 0.24}]
-via 2 [expr {$xRvb - 0.1}] [expr {$yRvb - $head - 0.1}] [expr {$xRvb + 0.1}] [expr {$yRvb - $head + 0.1}]
+head $xRvb [expr {$yRvb - $head}]
 rect m2 [expr {$xRvb - 0.4}] [expr {$yRvb + $head - 0.15}] [expr {$xRvb + 0.4}] [expr {$yVcc - 0.6}]
 stack 2 6 [expr {$xRvb - 0.6}] [expr {$yVcc - 0.6}] [expr {$xRvb + 0.6}] [expr {$yVcc + 0.6}]
 
