@@ -136,6 +136,14 @@ proc tie {x1 x2 y} {
 }
 
 # HBT UNIT
+# Via2 over the whole emitter pad of the kit cell: at 9 Ohm a cut, the cuts set most
+# of the emitter strap's resistance.
+proc emitter {x y flip} {
+    set low [expr {$flip ? -0.72 : -0.735}]
+    set high [expr {$flip ? 0.735 : 0.72}]
+    via 2 [expr {$x - 0.875}] [expr {$y + $low}] [expr {$x + 0.875}] [expr {$y + $high}]
+}
+
 # Kit cell npn13G2, origin on the emitter. flip puts the collector below.
 proc hbt {name x y flip collector base} {
     global hbtCell
@@ -151,7 +159,7 @@ proc hbt {name x y flip collector base} {
     set far [expr {$sense > 0 ? $bottom : $top}]
     rect m1 [expr {$x - 0.8}] $near [expr {$x + 0.8}] $far
     drop $x $base
-    via 2 [expr {$x - 0.7}] [expr {$y - 0.6}] [expr {$x + 0.7}] [expr {$y + 0.6}]
+    emitter $x $y $flip
 }
 
 # MOS
@@ -301,7 +309,7 @@ proc half {sense} {
         # base down to the SH track
         rect m1 [expr {$x - 0.8}] [expr {$yVic - 1.02}] [expr {$x + 0.8}] [lindex $trackSh 0]
         drop $x $trackSh
-        via 2 [expr {$x - 0.7}] [expr {$yVic - 0.6}] [expr {$x + 0.7}] [expr {$yVic + 0.6}]
+        emitter $x $yVic 0
     }
     set vicOuter [expr {$s * (3.75 + $hbtPitch * ($size(vic_units) - 1) + 3.4)}]
     rect m3 [expr {$s * 0.8}] [expr {$yVic - 1.8}] $vicOuter [expr {$yVic + 1.4}]
@@ -419,10 +427,11 @@ strap_to $mnb drain -1.5
 strap_to $msb source 1.5
 rect m4 -2.0 [lindex $mnb 3 0] -1.0 [lindex $mnb 2 1]
 rect m4 -2.0 [lindex $msb 3 0] 2.0 [lindex $msb 3 1]
-# ENS from the switch row down the axis
-strap_to $msb gate 0.0
-trunk 0.0 [lindex $msb 4 0] [lindex $ensRange 1]
-via 3 -0.5 [expr {[lindex $ensRange 0] + 0.05}] 0.5 [expr {[lindex $ensRange 1] - 0.05}]
+# ENS down beside C1 rather than under it, which would load EM more than EP
+set xEns 11.3
+strap_to $msb gate $xEns
+trunk $xEns [lindex $msb 4 0] [lindex $ensRange 1]
+via 3 [expr {$xEns - 0.5}] [expr {[lindex $ensRange 0] + 0.05}] [expr {$xEns + 0.5}] [expr {[lindex $ensRange 1] - 0.05}]
 # NBIAS and ground
 strap_to $mnb gate -$xBias
 strap_to $mnb source -$xGnd
