@@ -41,6 +41,26 @@ corners: all
 mc: all
 	signoff sim signoff/boxwood.toml gain --corner typ --samples 8
 
-layout model datasheet:
+# LAYOUT
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout-picture
+build/layout/vco_core.gds: layout/vco_core.tcl layout/extblock.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set; it names the Python with the klayout module" >&2; exit 1; }
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/vco_core.tcl > magic.log 2>&1 || { tail -5 magic.log >&2; exit 1; }
+	grep -q '^wrote ' build/layout/magic.log
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout: build/layout/vco_core.gds build/netlist/vco_core.spice
+	signoff run signoff/vco_core.toml | tee build/layout/signoff.log
+	grep -q '^SIGNOFF PASS' build/layout/signoff.log
+	$(PYTHON_EXE) tools/rulecheck.py build/layout/vco_core.gds vco_core
+	@echo "make layout: vco_core drawn; DRC, LVS, extraction and its core_ac row signed off; LU.b and wide-metal spacing clean"
+
+layout-picture: build/layout/vco_core.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/vco_core.gds doc/vco_core_layout.png
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
