@@ -271,9 +271,10 @@ proc half {sense} {
         set x [expr {$s * (3.75 + $hbtPitch * $k)}]
         hbt [expr {$s < 0 ? "Q7" : "Q8"}]_$k $x $yNic 1 $trackB $trackBase
     }
-    # Emitter strap to the SH trunk
-    rect m3 [expr {$s * 0.8}] [expr {$yNic - 2.2}] [expr {$s * $xSh}] [expr {$yNic + 2.2}]
-    via 3 [expr {$s * $xSh - 0.5}] [expr {$yNic - 1.8}] [expr {$s * $xSh + 0.5}] [expr {$yNic + 1.8}]
+    # Emitter strap, then a narrow run out to the SH trunk to keep SH's capacitance down
+    rect m3 [expr {$s * 0.8}] [expr {$yNic - 2.2}] [expr {$s * 15.0}] [expr {$yNic + 2.2}]
+    rect m3 [expr {$s * 15.0}] [expr {$yNic - 0.5}] [expr {$s * $xSh}] [expr {$yNic + 0.5}]
+    via 3 [expr {$s * $xSh - 0.5}] [expr {$yNic - 0.3}] [expr {$s * $xSh + 0.5}] [expr {$yNic + 0.3}]
     track $trackBase [expr {$s * 0.8}] [expr {$s * 42.0}]
 
     # COUPLING CAPACITOR AND BASE RESISTOR
