@@ -60,7 +60,7 @@ Slow is ss, -40 C, 3.0 V with wcs passives and HBTs; fast is ff, 85 C, 3.6 V wit
 
 ## Use
 
-Required tools: ngspice, xschem, tclsh and make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` means signed off; `SIGNOFF OPEN` and `SIGNOFF FAIL` do not.
+Required tools: ngspice, xschem, tclsh, make and Magic, the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module named by `$PYTHON_EXE`, and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` means signed off; `SIGNOFF OPEN` and `SIGNOFF FAIL` do not.
 
 Build the netlists and run the tests, then sign off:
 
@@ -74,21 +74,24 @@ signoff run signoff/boxwood.toml
 | Target | What it does |
 |---|---|
 | `make` | xschem netlists of every block, vco_core, and the list of HBTs for the VCE maximum |
-| `make test` | tests of the frequency meter and the trim procedure |
+| `make test` | tests of the frequency meter, the trim procedure and the rule check |
 | `make sim-typ` | the tuning bench at the typical corner, f against VF at codes 0 and 7 |
 | `make corners` | the whole sign-off run at its three corners |
 | `make mc` | the gain bench with 8 fixed-seed mismatch samples |
 | `make trim FMEAS=2.46e9 CODE=4` | the production trim code for a measurement at mid-scale VF |
-| `make layout`, `make model`, `make datasheet` | not built yet; they say so and fail |
+| `make layout` | draws vco_core in Magic, signs it off with signoff/vco_core.toml (DRC, LVS, extraction, core_ac row, planted fault) and runs tools/rulecheck.py |
+| `make layout-picture` | redraws doc/vco_core_layout.png from the layout |
+| `make model`, `make datasheet` | not built yet; they say so and fail |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| xschem/ | one schematic per block, vco_core sheet |
+| xschem/ | one schematic per block; vco_core is a leaf of the NIC and VIC devices |
+| layout/ | Magic Tcl script of the vco_core layout, EXTBlock fix and picture script |
 | spice/boxwood_vco.spice | hand-written top level with the tank |
 | benches/ | ngspice decks, their post scripts in benches/post/, the trim bench |
-| tools/ | frequency meter, trim procedure, HBT list, simdeck for one deck at one corner |
+| tools/ | frequency meter, trim procedure, HBT list, simdeck for one deck at one corner, own rule check |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, vco_core layout note |
 | tests/ | tests of the tools, with their cases |
