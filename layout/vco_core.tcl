@@ -1,5 +1,4 @@
-# Draws vco_core (NIC and VIC) and writes build/layout/vco_core.gds.
-# run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vco_core.tcl
+# Draws vco_core and writes build/layout/vco_core.gds; make build/layout/vco_core.gds runs it.
 
 # SIZES
 # Must follow xschem/vco_core.sch. Tail fingers are split over rows, which LVS merges.
@@ -113,10 +112,6 @@ proc pin {name layer x y} {
     port make
 }
 
-proc span {track} {
-    return [list [lindex $track 0] [lindex $track 1]]
-}
-
 # Track of metal3 from x1 to x2
 proc track {track x1 x2} {
     lassign $track bottom top
@@ -146,7 +141,6 @@ proc emitter {x y flip} {
 
 # Kit cell npn13G2, origin on the emitter. flip puts the collector below.
 proc hbt {name x y flip collector base} {
-    global hbtCell
     set sense [expr {$flip ? -1 : 1}]
     place $name npn13G2 $x $y [expr {$flip ? "v" : "0"}]
     lassign $collector bottom top

@@ -1,9 +1,7 @@
-"""Own measure of two IHP SG13G2 rules on a GDS: latch-up tie distance (LU.b) and wide-metal spacing.
+"""Measures LU.b and the wide-metal spacing rules of IHP SG13G2 on a GDS.
 
 usage: $PYTHON_EXE tools/rulecheck.py LAYOUT.gds [TOP]
-
-Prints each failure on a line of its own, then one figure for each rule, "name = count".
-Exits 1 when a rule fails and 2 when the layout can't be read, with one line on stderr.
+Exit status 1 when a rule fails, 2 when the layout can't be read.
 """
 import os
 import sys
