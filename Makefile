@@ -1,10 +1,10 @@
-BLOCKS := nic vic tune_ctrl trim_bank out_buffer agc bias
+BLOCKS := tune_ctrl trim_bank out_buffer agc bias
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(BLOCKS))
 
 .PHONY: all netlist
-all: netlist build/netlist/vco_core.spice build/netlist/hbt_pairs.txt
+all: netlist build/netlist/vco_core.spice build/extracted/vco_core.spice build/netlist/hbt_pairs.txt
 
 netlist: $(NETLISTS)
 
@@ -19,9 +19,15 @@ build/netlist/vco_core.spice: xschem/vco_core.sch xschem/vco_core.sym | build/ne
 	xschem $(XSCHEM_FLAGS) -o build/netlist $<
 	test -s $@
 
+# The benches simulate the drawn core from its layout, as signoff does, so they and the lists
+# below take the device names of this extraction.
+build/extracted/vco_core.spice: build/layout/vco_core.gds build/netlist/vco_core.spice signoff/vco_core.toml
+	signoff extract signoff/vco_core.toml vco_core
+	test -s $@
+
 # collector and emitter nets of every HBT, for the VCE maximum of the benches
-build/netlist/hbt_pairs.txt: tools/hbtlist.tcl spice/boxwood_vco.spice $(NETLISTS) build/netlist/vco_core.spice
-	tclsh tools/hbtlist.tcl build/netlist/hbt_save.inc $@ build/netlist/hbt_init.inc spice/boxwood_vco.spice $(NETLISTS) build/netlist/vco_core.spice
+build/netlist/hbt_pairs.txt: tools/hbtlist.tcl spice/boxwood_vco.spice $(NETLISTS) build/extracted/vco_core.spice
+	tclsh tools/hbtlist.tcl build/netlist/hbt_save.inc $@ build/netlist/hbt_init.inc spice/boxwood_vco.spice $(NETLISTS) build/extracted/vco_core.spice
 
 # TESTS AND RUNS
 .PHONY: test trim sim-typ corners mc crossings bandgap-levels trim-params layout model datasheet

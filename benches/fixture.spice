@@ -34,7 +34,7 @@ ikick xdut.tankn xdut.tankp pulse(0 {kick} {ten} 50p 50p 100p)
 + v(xdut.xbias.e1)={bg_e1} v(xdut.xbias.et)={bg_et} v(xdut.xbias.pd)={vdd-bg_pd}
 + v(xdut.xbias.x)={vdd-bg_x} v(xdut.xbias.sn)={vdd-bg_sn}
 + v(xdut.xbias.xq1.t)={bg_q1t} v(xdut.xbias.xq2.t)={bg_q2t}
-.nodeset v(xdut.nbias)={bg_nbias} v(xdut.pbias)={vdd-bg_pbias}
+.nodeset v(xdut.nbias)={bg_nbias} v(xdut.pbias)={vdd-bg_pbias} v(ibias)={vdd-bg_ibias}
 
 * SETTLED VREF
 * Two isolated sources carry the settled VREF of the levels and their temperature into

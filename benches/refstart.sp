@@ -3,7 +3,7 @@ bandgap start-up from a discharged circuit
 .param tramp=10n
 Vcc vcc 0 PWL(0 0 {tramp} {vdd})
 Iib vcc ibias 50u
-X1 vcc ibias 0 nbias pbias vref ens ensb 0 bias
+X1 vcc ibias 0 nbias pbias vref ens ensb ensf 0 bias
 Cvref vref 0 1p
 
 .control

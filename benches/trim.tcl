@@ -33,7 +33,6 @@ proc simulate {name temp code vfs} {
 $text
 .include $::env(SIGNOFF_NETLIST)
 .include $root/spice/boxwood_vco.spice
-.include $root/build/netlist/vco_core.spice
 .include $root/benches/fixture.spice
 .param vf=1.8 code=$code
 .save v(xdut.tankp) v(xdut.tankn)

@@ -6,12 +6,12 @@ array set size {
     splitter_units 4
     vic_units 4
     nic_units 2
-    r1_l 10.1   r1_w 1
+    r1_l 7.5    r1_w 1
     rb_l 3.8    rb_w 0.5
     rvb_l 12    rvb_w 1
     cc 23       cvb 20      c1 19.1
     mos_w 5     switch_l 0.45   sink_l 1
-    ms3_nf 24   mn3_nf {35 35}
+    ms3_nf 32   mn3_nf {45 45}
     ms1_nf 20   mn1_nf {28 28}
     msb_nf 1    mnb_nf 1
 }

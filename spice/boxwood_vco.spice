@@ -9,17 +9,19 @@ L1 CT LP 1.5n
 RL1 LP TANKP 2.36
 L2 CT LN 1.5n
 RL2 LN TANKN 2.36
-* tank common mode about VCC - 0.4 V at 11.6 mA
-XRCT VCC CT GND rsil w=10e-6 l=47e-6 m=1 b=0
+* tank common mode about VCC - 0.42 V at 14.6 mA; rppd like the NIC base bias RVB, so B - T
+* holds over temperature and the rppd corners
+XRCT VCC CT GND rppd w=88e-6 l=10e-6 m=1 b=0
 * fixed tank capacitor, 0.95 pF differential
 XCT TANKP TANKN cap_cmim w=25.1e-6 l=25.1e-6 m=1
 
 * CORE AND CONTROL
 XCORE VCC TANKP TANKN VCP VCN NBIAS ENS GND vco_core
 XTUNE VCC VF VREF VCP VCN NBIAS PBIAS ENS ENSB GND tune_ctrl
-XAGC VCC TANKP TANKN PBIAS NBIAS ENS ENSB GND agc
+XAGC VCC TANKP TANKN CT VF VREF PBIAS NBIAS ENS ENSB GND agc
 XTRIM TANKP TANKN TRIM0 TRIM1 TRIM2 GND trim_bank
-XBUF VCC TANKP TANKN OUTP OUTN NBIAS ENS GND out_buffer
-XBIAS VCC IBIAS EN NBIAS PBIAS VREF ENS ENSB GND bias
+* The buffer switches on with the fast edge ENSF, ahead of the core
+XBUF VCC TANKP TANKN OUTP OUTN NBIAS ENSF GND out_buffer
+XBIAS VCC IBIAS EN NBIAS PBIAS VREF ENS ENSB ENSF GND bias
 
 .ends boxwood_vco

@@ -24,6 +24,7 @@ set nodes {
     x        x_below_vcc_v       1
     sn       sn_below_vcc_v      1
     nbias    nbias_v             0
+    ibias    ibias_below_vcc_v   1
     pbias    pbias_below_vcc_v   1
     q1t      q1_rise_k           0
     q2t      q2_rise_k           0

@@ -4,19 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {Peak detector: 0.5 pF hold, 100 uA decay (0.2 V/ns) so it follows the envelope} -60 -130 0 0 0.25 0.25 {}
-T {Set point: 15 uA into the 10 kOhm common-mode tap lifts the reference about 0.15 V} 400 -130 0 0 0.25 0.25 {}
-T {Error transconductor: 1 kOhm degeneration, so it reaches its full 200 uA on a 0.4 V error} 0 250 0 0 0.25 0.25 {}
-T {PI network RZ CG: the envelope is an integrator, so the zero at 1/(RZ CG) sets the phase margin} 700 250 0 0 0.25 0.25 {}
-T {MSH shunt: the loss that holds the swing, so the NIC tails and k never change} 900 -130 0 0 0.25 0.25 {}
-C {iopin.sym} -700 -500 0 0 {name=p1 lab=VCC}
-C {iopin.sym} -700 -480 0 0 {name=p2 lab=TANKP}
-C {iopin.sym} -700 -460 0 0 {name=p3 lab=TANKN}
-C {iopin.sym} -700 -440 0 0 {name=p4 lab=PBIAS}
-C {iopin.sym} -700 -420 0 0 {name=p5 lab=NBIAS}
-C {iopin.sym} -700 -400 0 0 {name=p6 lab=ENS}
-C {iopin.sym} -700 -380 0 0 {name=p7 lab=ENSB}
-C {iopin.sym} -700 -360 0 0 {name=p8 lab=GND}
+C {iopin.sym} -900 -600 0 0 {name=p1 lab=VCC}
+C {iopin.sym} -900 -580 0 0 {name=p2 lab=TANKP}
+C {iopin.sym} -900 -560 0 0 {name=p3 lab=TANKN}
+C {iopin.sym} -900 -540 0 0 {name=p4 lab=CT}
+C {iopin.sym} -900 -520 0 0 {name=p5 lab=VF}
+C {iopin.sym} -900 -500 0 0 {name=p6 lab=VREF}
+C {iopin.sym} -900 -480 0 0 {name=p7 lab=PBIAS}
+C {iopin.sym} -900 -460 0 0 {name=p8 lab=NBIAS}
+C {iopin.sym} -900 -440 0 0 {name=p9 lab=ENS}
+C {iopin.sym} -900 -420 0 0 {name=p10 lab=ENSB}
+C {iopin.sym} -900 -400 0 0 {name=p11 lab=GND}
+T {PEAK DETECTOR} -60 -160 0 0 0.4 0.4 {}
+T {0.5 pF hold, 100 uA decay, so PK follows the envelope within a cycle or two} -60 -130 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VCC}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=TANKP}
@@ -40,13 +40,16 @@ C {lab_pin.sym} 20 220 0 1 {name=l15 lab=NK}
 C {lab_pin.sym} -20 250 0 0 {name=l16 lab=NBIAS}
 C {lab_pin.sym} 20 280 0 1 {name=l17 lab=GND}
 C {lab_pin.sym} 20 250 0 1 {name=l18 lab=GND}
+T {SET POINT} 400 -360 0 0 0.4 0.4 {}
+T {21 uA into the 10 kOhm common-mode tap: PR sits about 0.2 V above the tank common mode less one Vbe} 400 -330 0 0 0.25 0.25 {}
+T {RT lifts PRA 0.1 V above PR, the threshold of the fast attack} 400 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RCM1 w=0.5e-6 l=38e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l19 lab=TANKP}
 C {lab_pin.sym} 400 30 0 0 {name=l20 lab=CM}
 C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=RCM2 w=0.5e-6 l=38e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 -30 0 0 {name=l21 lab=TANKN}
 C {lab_pin.sym} 480 30 0 0 {name=l22 lab=CM}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -250 0 0 {name=MPO l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -250 0 0 {name=MPO l=1u w=8.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 1 {name=l23 lab=VCC}
 C {lab_pin.sym} 580 -250 0 0 {name=l24 lab=PBIAS}
 C {lab_pin.sym} 620 -220 0 1 {name=l25 lab=PO}
@@ -54,90 +57,228 @@ C {lab_pin.sym} 620 -250 0 1 {name=l26 lab=VCC}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -150 0 0 {name=MPS l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l27 lab=PO}
 C {lab_pin.sym} 580 -150 0 0 {name=l28 lab=ENSB}
-C {lab_pin.sym} 620 -120 0 1 {name=l29 lab=CM}
+C {lab_pin.sym} 620 -120 0 1 {name=l29 lab=CMA}
 C {lab_pin.sym} 620 -150 0 1 {name=l30 lab=VCC}
+C {sg13g2_pr/rppd.sym} 700 -80 0 0 {name=RT w=0.5e-6 l=9.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -110 0 0 {name=l31 lab=CMA}
+C {lab_pin.sym} 700 -50 0 0 {name=l32 lab=CM}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 -30 0 1 {name=l31 lab=VCC}
-C {lab_pin.sym} 580 0 0 0 {name=l32 lab=CM}
-C {lab_pin.sym} 620 30 0 1 {name=l33 lab=PR}
-C {lab_pin.sym} 620 0 0 1 {name=l34 lab=GND}
+C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=VCC}
+C {lab_pin.sym} 580 0 0 0 {name=l34 lab=CM}
+C {lab_pin.sym} 620 30 0 1 {name=l35 lab=PR}
+C {lab_pin.sym} 620 0 0 1 {name=l36 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=MSR l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 120 0 1 {name=l35 lab=PR}
-C {lab_pin.sym} 580 150 0 0 {name=l36 lab=ENS}
-C {lab_pin.sym} 620 180 0 1 {name=l37 lab=NR}
-C {lab_pin.sym} 620 150 0 1 {name=l38 lab=GND}
+C {lab_pin.sym} 620 120 0 1 {name=l37 lab=PR}
+C {lab_pin.sym} 580 150 0 0 {name=l38 lab=ENS}
+C {lab_pin.sym} 620 180 0 1 {name=l39 lab=NR}
+C {lab_pin.sym} 620 150 0 1 {name=l40 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 250 0 0 {name=MNR l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 220 0 1 {name=l39 lab=NR}
-C {lab_pin.sym} 580 250 0 0 {name=l40 lab=NBIAS}
-C {lab_pin.sym} 620 280 0 1 {name=l41 lab=GND}
-C {lab_pin.sym} 620 250 0 1 {name=l42 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QE1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 370 0 1 {name=l43 lab=C1N}
-C {lab_pin.sym} -20 400 0 0 {name=l44 lab=PK}
-C {lab_pin.sym} 20 430 0 1 {name=l45 lab=E1}
-C {lab_pin.sym} 20 400 0 1 {name=l46 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 300 400 0 0 {name=QE2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 370 0 1 {name=l47 lab=M3}
-C {lab_pin.sym} 280 400 0 0 {name=l48 lab=PR}
-C {lab_pin.sym} 320 430 0 1 {name=l49 lab=E2}
-C {lab_pin.sym} 320 400 0 1 {name=l50 lab=GND}
-C {sg13g2_pr/rppd.sym} 100 500 0 0 {name=RE1 w=0.5e-6 l=1.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 470 0 0 {name=l51 lab=E1}
-C {lab_pin.sym} 100 530 0 0 {name=l52 lab=EE}
-C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=RE2 w=0.5e-6 l=1.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 470 0 0 {name=l53 lab=E2}
-C {lab_pin.sym} 200 530 0 0 {name=l54 lab=EE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 650 0 0 {name=MST l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 620 0 1 {name=l55 lab=EE}
-C {lab_pin.sym} 130 650 0 0 {name=l56 lab=ENS}
-C {lab_pin.sym} 170 680 0 1 {name=l57 lab=NT}
-C {lab_pin.sym} 170 650 0 1 {name=l58 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 750 0 0 {name=MNT l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 720 0 1 {name=l59 lab=NT}
-C {lab_pin.sym} 130 750 0 0 {name=l60 lab=NBIAS}
-C {lab_pin.sym} 170 780 0 1 {name=l61 lab=GND}
-C {lab_pin.sym} 170 750 0 1 {name=l62 lab=GND}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=M3 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 220 0 1 {name=l63 lab=VCC}
-C {lab_pin.sym} 280 250 0 0 {name=l64 lab=M3}
-C {lab_pin.sym} 320 280 0 1 {name=l65 lab=M3}
-C {lab_pin.sym} 320 250 0 1 {name=l66 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 250 0 0 {name=M4 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 220 0 1 {name=l67 lab=VCC}
-C {lab_pin.sym} -220 250 0 0 {name=l68 lab=M3}
-C {lab_pin.sym} -180 280 0 1 {name=l69 lab=G}
-C {lab_pin.sym} -180 250 0 1 {name=l70 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=MOFF l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l79 lab=VCC}
-C {lab_pin.sym} 580 400 0 0 {name=l80 lab=ENS}
-C {lab_pin.sym} 620 430 0 1 {name=l81 lab=G}
-C {lab_pin.sym} 620 400 0 1 {name=l82 lab=VCC}
-T {MOFF holds the shunt off while EN is low} 560 450 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RZ w=0.5e-6 l=3.7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 370 0 0 {name=l71 lab=G}
-C {lab_pin.sym} 800 430 0 0 {name=l72 lab=GZ}
-C {sg13g2_pr/cap_cmim.sym} 800 550 0 0 {name=CG model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 520 0 0 {name=l73 lab=GZ}
-C {lab_pin.sym} 800 580 0 0 {name=l74 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 450 0 0 {name=MCAS l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 420 0 1 {name=l83 lab=G}
-C {lab_pin.sym} -220 450 0 0 {name=l84 lab=VCC}
-C {lab_pin.sym} -180 480 0 1 {name=l85 lab=C1N}
-C {lab_pin.sym} -180 450 0 1 {name=l86 lab=GND}
-T {MCAS keeps QE1 under 1.5 V VCE while G sits near VCC} -260 500 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=QC1 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1220 -30 0 1 {name=l87 lab=TANKP}
-C {lab_pin.sym} 1180 0 0 0 {name=l88 lab=TANKP}
-C {lab_pin.sym} 1220 30 0 1 {name=l89 lab=TANKN}
-C {lab_pin.sym} 1220 0 0 1 {name=l90 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 1350 0 0 0 {name=QC2 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1370 -30 0 1 {name=l91 lab=TANKN}
-C {lab_pin.sym} 1330 0 0 0 {name=l92 lab=TANKN}
-C {lab_pin.sym} 1370 30 0 1 {name=l93 lab=TANKP}
-C {lab_pin.sym} 1370 0 0 1 {name=l94 lab=GND}
-T {QC1 QC2 clamp the start-up overshoot near 0.8 V differential, before the loop acts; at 0.4 V they carry nothing} 1150 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MSH l=0.45u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 1 {name=l75 lab=TANKP}
-C {lab_pin.sym} 980 0 0 0 {name=l76 lab=G}
-C {lab_pin.sym} 1020 30 0 1 {name=l77 lab=TANKN}
-C {lab_pin.sym} 1020 0 0 1 {name=l78 lab=VCC}
+C {lab_pin.sym} 620 220 0 1 {name=l41 lab=NR}
+C {lab_pin.sym} 580 250 0 0 {name=l42 lab=NBIAS}
+C {lab_pin.sym} 620 280 0 1 {name=l43 lab=GND}
+C {lab_pin.sym} 620 250 0 1 {name=l44 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 850 0 0 0 {name=QRA model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 870 -30 0 1 {name=l45 lab=VCC}
+C {lab_pin.sym} 830 0 0 0 {name=l46 lab=CMA}
+C {lab_pin.sym} 870 30 0 1 {name=l47 lab=PRA}
+C {lab_pin.sym} 870 0 0 1 {name=l48 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 850 150 0 0 {name=MSRA l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 120 0 1 {name=l49 lab=PRA}
+C {lab_pin.sym} 830 150 0 0 {name=l50 lab=ENS}
+C {lab_pin.sym} 870 180 0 1 {name=l51 lab=NRA}
+C {lab_pin.sym} 870 150 0 1 {name=l52 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 850 250 0 0 {name=MNRA l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 220 0 1 {name=l53 lab=NRA}
+C {lab_pin.sym} 830 250 0 0 {name=l54 lab=NBIAS}
+C {lab_pin.sym} 870 280 0 1 {name=l55 lab=GND}
+C {lab_pin.sym} 870 250 0 1 {name=l56 lab=GND}
+T {ERROR TRANSCONDUCTOR} -60 330 0 0 0.4 0.4 {}
+T {0.4 kOhm degeneration and 200 uA: the loop's gain, with RZ and CG for its zero} -60 360 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 500 0 0 {name=QE1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 470 0 1 {name=l57 lab=C1N}
+C {lab_pin.sym} -20 500 0 0 {name=l58 lab=PK}
+C {lab_pin.sym} 20 530 0 1 {name=l59 lab=E1}
+C {lab_pin.sym} 20 500 0 1 {name=l60 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 300 500 0 0 {name=QE2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 470 0 1 {name=l61 lab=M3}
+C {lab_pin.sym} 280 500 0 0 {name=l62 lab=PR}
+C {lab_pin.sym} 320 530 0 1 {name=l63 lab=E2}
+C {lab_pin.sym} 320 500 0 1 {name=l64 lab=GND}
+C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=RE1 w=1e-6 l=1.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 570 0 0 {name=l65 lab=E1}
+C {lab_pin.sym} 100 630 0 0 {name=l66 lab=EE}
+C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=RE2 w=1e-6 l=1.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 570 0 0 {name=l67 lab=E2}
+C {lab_pin.sym} 200 630 0 0 {name=l68 lab=EE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 750 0 0 {name=MST l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 720 0 1 {name=l69 lab=EE}
+C {lab_pin.sym} 130 750 0 0 {name=l70 lab=ENS}
+C {lab_pin.sym} 170 780 0 1 {name=l71 lab=NT}
+C {lab_pin.sym} 170 750 0 1 {name=l72 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 850 0 0 {name=MNT l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 820 0 1 {name=l73 lab=NT}
+C {lab_pin.sym} 130 850 0 0 {name=l74 lab=NBIAS}
+C {lab_pin.sym} 170 880 0 1 {name=l75 lab=GND}
+C {lab_pin.sym} 170 850 0 1 {name=l76 lab=GND}
+T {Three mirrors so G swings from rail to rail and every HBT collector sits one Vgs under VCC} -60 950 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1050 0 0 {name=M3 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1020 0 1 {name=l77 lab=VCC}
+C {lab_pin.sym} 280 1050 0 0 {name=l78 lab=M3}
+C {lab_pin.sym} 320 1080 0 1 {name=l79 lab=M3}
+C {lab_pin.sym} 320 1050 0 1 {name=l80 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 450 1050 0 0 {name=M4 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 1020 0 1 {name=l81 lab=VCC}
+C {lab_pin.sym} 430 1050 0 0 {name=l82 lab=M3}
+C {lab_pin.sym} 470 1080 0 1 {name=l83 lab=G}
+C {lab_pin.sym} 470 1050 0 1 {name=l84 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1050 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1020 0 1 {name=l85 lab=VCC}
+C {lab_pin.sym} -20 1050 0 0 {name=l86 lab=C1N}
+C {lab_pin.sym} 20 1080 0 1 {name=l87 lab=C1N}
+C {lab_pin.sym} 20 1050 0 1 {name=l88 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} -150 1050 0 0 {name=M2 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -130 1020 0 1 {name=l89 lab=VCC}
+C {lab_pin.sym} -170 1050 0 0 {name=l90 lab=C1N}
+C {lab_pin.sym} -130 1080 0 1 {name=l91 lab=M5}
+C {lab_pin.sym} -130 1050 0 1 {name=l92 lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} -150 1200 0 0 {name=M5 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 1170 0 1 {name=l93 lab=M5}
+C {lab_pin.sym} -170 1200 0 0 {name=l94 lab=M5}
+C {lab_pin.sym} -130 1230 0 1 {name=l95 lab=GND}
+C {lab_pin.sym} -130 1200 0 1 {name=l96 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=M6 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l97 lab=G}
+C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=M5}
+C {lab_pin.sym} 20 1230 0 1 {name=l99 lab=GND}
+C {lab_pin.sym} 20 1200 0 1 {name=l100 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 1200 0 0 {name=MOF5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 1170 0 1 {name=l101 lab=M5}
+C {lab_pin.sym} -320 1200 0 0 {name=l102 lab=ENSB}
+C {lab_pin.sym} -280 1230 0 1 {name=l103 lab=GND}
+C {lab_pin.sym} -280 1200 0 1 {name=l104 lab=GND}
+T {FAST ATTACK} 1100 -160 0 0 0.4 0.4 {}
+T {above 0.55 V peak QA1 adds up to 200 uA to the pull-down of G, before the integrator has moved} 1100 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 1100 0 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1120 -30 0 1 {name=l105 lab=C1N}
+C {lab_pin.sym} 1080 0 0 0 {name=l106 lab=PK}
+C {lab_pin.sym} 1120 30 0 1 {name=l107 lab=EA1}
+C {lab_pin.sym} 1120 0 0 1 {name=l108 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 -30 0 1 {name=l109 lab=AD}
+C {lab_pin.sym} 1380 0 0 0 {name=l110 lab=PRA}
+C {lab_pin.sym} 1420 30 0 1 {name=l111 lab=EA2}
+C {lab_pin.sym} 1420 0 0 1 {name=l112 lab=GND}
+C {sg13g2_pr/rppd.sym} 1200 100 0 0 {name=RA1 w=1e-6 l=1e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 70 0 0 {name=l113 lab=EA1}
+C {lab_pin.sym} 1200 130 0 0 {name=l114 lab=EA}
+C {sg13g2_pr/rppd.sym} 1300 100 0 0 {name=RA2 w=1e-6 l=1e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 70 0 0 {name=l115 lab=EA2}
+C {lab_pin.sym} 1300 130 0 0 {name=l116 lab=EA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1550 -100 0 0 {name=MAD l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1570 -130 0 1 {name=l117 lab=VCC}
+C {lab_pin.sym} 1530 -100 0 0 {name=l118 lab=AD}
+C {lab_pin.sym} 1570 -70 0 1 {name=l119 lab=AD}
+C {lab_pin.sym} 1570 -100 0 1 {name=l120 lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1250 250 0 0 {name=MSA l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 220 0 1 {name=l121 lab=EA}
+C {lab_pin.sym} 1230 250 0 0 {name=l122 lab=ENS}
+C {lab_pin.sym} 1270 280 0 1 {name=l123 lab=NA}
+C {lab_pin.sym} 1270 250 0 1 {name=l124 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1250 350 0 0 {name=MNA l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 320 0 1 {name=l125 lab=NA}
+C {lab_pin.sym} 1230 350 0 0 {name=l126 lab=NBIAS}
+C {lab_pin.sym} 1270 380 0 1 {name=l127 lab=GND}
+C {lab_pin.sym} 1270 350 0 1 {name=l128 lab=GND}
+T {PI AND RESET} 1100 500 0 0 0.4 0.4 {}
+T {CG returns to CT, so G steps with the tank common mode when EN rises} 1100 530 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1100 650 0 0 {name=RZ w=0.5e-6 l=3.7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 620 0 0 {name=l129 lab=G}
+C {lab_pin.sym} 1100 680 0 0 {name=l130 lab=GZ}
+C {sg13g2_pr/cap_cmim.sym} 1100 800 0 0 {name=CG model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 770 0 0 {name=l131 lab=GZ}
+C {lab_pin.sym} 1100 830 0 0 {name=l132 lab=CT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 650 0 0 {name=MRSTN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 620 0 1 {name=l133 lab=G}
+C {lab_pin.sym} 1280 650 0 0 {name=l134 lab=ENSB}
+C {lab_pin.sym} 1320 680 0 1 {name=l135 lab=GON}
+C {lab_pin.sym} 1320 650 0 1 {name=l136 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 650 0 0 {name=MRSTP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 620 0 1 {name=l137 lab=GON}
+C {lab_pin.sym} 1430 650 0 0 {name=l138 lab=ENS}
+C {lab_pin.sym} 1470 680 0 1 {name=l139 lab=G}
+C {lab_pin.sym} 1470 650 0 1 {name=l140 lab=VCC}
+T {GON is MSL at its turn-on, from CT: G resets there while EN is low and never rises above it} 1300 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 900 0 0 {name=MON l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 870 0 1 {name=l141 lab=CT}
+C {lab_pin.sym} 1280 900 0 0 {name=l142 lab=GON}
+C {lab_pin.sym} 1320 930 0 1 {name=l143 lab=GON}
+C {lab_pin.sym} 1320 900 0 1 {name=l144 lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1050 0 0 {name=MONS l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1020 0 1 {name=l145 lab=GON}
+C {lab_pin.sym} 1280 1050 0 0 {name=l146 lab=NBIAS}
+C {lab_pin.sym} 1320 1080 0 1 {name=l147 lab=GND}
+C {lab_pin.sym} 1320 1050 0 1 {name=l148 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 900 0 0 {name=MON2 l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 870 0 1 {name=l149 lab=GON}
+C {lab_pin.sym} 1480 900 0 0 {name=l150 lab=GONB}
+C {lab_pin.sym} 1520 930 0 1 {name=l151 lab=GONB}
+C {lab_pin.sym} 1520 900 0 1 {name=l152 lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1050 0 0 {name=MON2S l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1020 0 1 {name=l153 lab=GONB}
+C {lab_pin.sym} 1480 1050 0 0 {name=l154 lab=NBIAS}
+C {lab_pin.sym} 1520 1080 0 1 {name=l155 lab=GND}
+C {lab_pin.sym} 1520 1050 0 1 {name=l156 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 900 0 0 {name=MCL l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 870 0 1 {name=l157 lab=G}
+C {lab_pin.sym} 1680 900 0 0 {name=l158 lab=GONB}
+C {lab_pin.sym} 1720 930 0 1 {name=l159 lab=GND}
+C {lab_pin.sym} 1720 900 0 1 {name=l160 lab=VCC}
+T {SHUNTS} 2000 -160 0 0 0.4 0.4 {}
+T {MSF carries the loss that VF predicts, MSL only the rest, so the loop trims and starts near its level} 2000 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MSL l=0.45u w=100u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l161 lab=TANKP}
+C {lab_pin.sym} 1980 0 0 0 {name=l162 lab=G}
+C {lab_pin.sym} 2020 30 0 1 {name=l163 lab=TANKN}
+C {lab_pin.sym} 2020 0 0 1 {name=l164 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 0 0 0 {name=MSF l=0.45u w=185u ng=37 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 1 {name=l165 lab=TANKP}
+C {lab_pin.sym} 2180 0 0 0 {name=l166 lab=GF}
+C {lab_pin.sym} 2220 30 0 1 {name=l167 lab=TANKN}
+C {lab_pin.sym} 2220 0 0 1 {name=l168 lab=VCC}
+T {FEED-FORWARD FROM VF} 2000 200 0 0 0.4 0.4 {}
+T {GI = VCC - RA (I/2 + (VREF - VF)/16 kOhm): the shunt gate drops 0.35 V per volt of VF below 2.4 V} 2000 230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 400 0 0 {name=MFA l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 370 0 1 {name=l169 lab=GI}
+C {lab_pin.sym} 1980 400 0 0 {name=l170 lab=VREF}
+C {lab_pin.sym} 2020 430 0 1 {name=l171 lab=SA}
+C {lab_pin.sym} 2020 400 0 1 {name=l172 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 400 0 0 {name=MFB l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 370 0 1 {name=l173 lab=VCC}
+C {lab_pin.sym} 2280 400 0 0 {name=l174 lab=VF}
+C {lab_pin.sym} 2320 430 0 1 {name=l175 lab=SB}
+C {lab_pin.sym} 2320 400 0 1 {name=l176 lab=GND}
+C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=RFA w=0.5e-6 l=8.1e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 470 0 0 {name=l177 lab=SA}
+C {lab_pin.sym} 2100 530 0 0 {name=l178 lab=FT}
+C {sg13g2_pr/rppd.sym} 2200 500 0 0 {name=RFB w=0.5e-6 l=8.1e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 470 0 0 {name=l179 lab=SB}
+C {lab_pin.sym} 2200 530 0 0 {name=l180 lab=FT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2150 650 0 0 {name=MFT l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2170 620 0 1 {name=l181 lab=FT}
+C {lab_pin.sym} 2130 650 0 0 {name=l182 lab=NBIAS}
+C {lab_pin.sym} 2170 680 0 1 {name=l183 lab=GND}
+C {lab_pin.sym} 2170 650 0 1 {name=l184 lab=GND}
+C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=RA w=0.5e-6 l=16.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 220 0 0 {name=l185 lab=VCC}
+C {lab_pin.sym} 2000 280 0 0 {name=l186 lab=GI}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 400 0 0 {name=MNF l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 370 0 1 {name=l187 lab=VCC}
+C {lab_pin.sym} 2480 400 0 0 {name=l188 lab=GI}
+C {lab_pin.sym} 2520 430 0 1 {name=l189 lab=GF}
+C {lab_pin.sym} 2520 400 0 1 {name=l190 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 550 0 0 {name=MNFS l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 520 0 1 {name=l191 lab=GF}
+C {lab_pin.sym} 2480 550 0 0 {name=l192 lab=NBIAS}
+C {lab_pin.sym} 2520 580 0 1 {name=l193 lab=GND}
+C {lab_pin.sym} 2520 550 0 1 {name=l194 lab=GND}
+T {The feed-forward runs whenever NBIAS does, so GF is settled when EN rises} 2000 750 0 0 0.25 0.25 {}

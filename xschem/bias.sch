@@ -13,7 +13,8 @@ C {iopin.sym} -600 -540 0 0 {name=p5 lab=PBIAS}
 C {iopin.sym} -600 -510 0 0 {name=p6 lab=VREF}
 C {iopin.sym} -600 -480 0 0 {name=p7 lab=ENS}
 C {iopin.sym} -600 -450 0 0 {name=p8 lab=ENSB}
-C {iopin.sym} -600 -420 0 0 {name=p9 lab=GND}
+C {iopin.sym} -600 -420 0 0 {name=p10 lab=ENSF}
+C {iopin.sym} -600 -390 0 0 {name=p9 lab=GND}
 
 T {MIRRORS FROM IBIAS} -640 -340 0 0 0.4 0.4 {}
 T {50 uA at the density of the shared NBIAS device (10u per 100 uA)} -640 -310 0 0 0.25 0.25 {}
@@ -22,11 +23,23 @@ C {lab_pin.sym} -540 -230 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -580 -200 0 0 {name=l2 lab=NBIAS}
 C {lab_pin.sym} -540 -170 0 0 {name=l3 lab=GND}
 C {lab_pin.sym} -540 -200 0 0 {name=l4 lab=GND}
-T {drain to gate through RF, so IBIAS and NBIAS stay separate pins} -640 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -400 -200 0 0 {name=RF w=1u l=3.6u model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -400 -230 0 0 {name=l5 lab=IBIAS}
-C {lab_pin.sym} -400 -170 0 0 {name=l6 lab=NBIAS}
-C {sg13g2_pr/cap_cmim.sym} -300 -200 0 0 {name=CN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {MNF buffers NBIAS: the tail switches kick its 5 pF of gates at every EN edge, and a bare diode took 30 ns to recover} -640 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -200 0 0 {name=MNF l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -230 0 1 {name=l5 lab=VCC}
+C {lab_pin.sym} -420 -200 0 0 {name=l6 lab=IBIAS}
+C {lab_pin.sym} -380 -170 0 1 {name=l6a lab=NBIAS}
+C {lab_pin.sym} -380 -200 0 1 {name=l6b lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -80 0 0 {name=MNFB l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -110 0 1 {name=l6c lab=NBIAS}
+C {lab_pin.sym} -420 -80 0 0 {name=l6d lab=NBIAS}
+C {lab_pin.sym} -380 -50 0 1 {name=l6e lab=GND}
+C {lab_pin.sym} -380 -80 0 1 {name=l6f lab=GND}
+T {200 uA in the follower, so NBIAS settles in about 3 ns after a kick} -400 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -200 -80 0 0 {name=CND model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} -200 -110 0 0 {name=l6g lab=IBIAS}
+C {lab_pin.sym} -200 -50 0 0 {name=l6h lab=GND}
+T {CND is the dominant pole of the IBIAS loop} -240 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -300 -200 0 0 {name=CN model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -230 0 0 {name=l7 lab=NBIAS}
 C {lab_pin.sym} -300 -170 0 0 {name=l8 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} -180 -200 0 0 {name=MN2 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -172,10 +185,14 @@ C {lab_pin.sym} -60 960 0 0 {name=l102 lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 80 860 0 0 {name=MI5P l=0.45u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 830 0 0 {name=l103 lab=VCC}
 C {lab_pin.sym} 60 860 0 0 {name=l104 lab=ENB3}
-C {lab_pin.sym} 100 890 0 0 {name=l105 lab=ENS}
+C {lab_pin.sym} 100 890 0 0 {name=l105 lab=ENSF}
 C {lab_pin.sym} 100 860 0 0 {name=l106 lab=VCC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 80 960 0 0 {name=MI5N l=0.45u w=128u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 930 0 0 {name=l107 lab=ENS}
+C {lab_pin.sym} 100 930 0 0 {name=l107 lab=ENSF}
 C {lab_pin.sym} 60 960 0 0 {name=l108 lab=ENB3}
 C {lab_pin.sym} 100 990 0 0 {name=l109 lab=GND}
 C {lab_pin.sym} 100 960 0 0 {name=l110 lab=GND}
+C {sg13g2_pr/rppd.sym} 250 910 0 0 {name=RENS w=1e-6 l=4e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 250 880 0 0 {name=l111 lab=ENSF}
+C {lab_pin.sym} 250 940 0 0 {name=l112 lab=ENS}
+T {RENS slows the ENS edge to about 4 ns. The output buffer takes the fast edge ENSF, so its CML current is up before the tank common mode drops, which otherwise put 1.7 V on the CML pair} 180 1000 0 0 0.25 0.25 {}

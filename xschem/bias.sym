@@ -35,6 +35,9 @@ T {ENS} 75 34 0 1 0.2 0.2 {}
 B 5 97.5 77.5 102.5 82.5 {name=ENSB dir=inout}
 L 7 80 80 100 80 {}
 T {ENSB} 75 74 0 1 0.2 0.2 {}
+B 5 97.5 107.5 102.5 112.5 {name=ENSF dir=inout}
+L 7 80 110 100 110 {}
+T {ENSF} 75 104 0 1 0.2 0.2 {}
 B 5 -2.5 137.5 2.5 142.5 {name=GND dir=inout}
 L 7 0 120 0 140 {}
 T {GND} 5 100 0 0 0.2 0.2 {}

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {NIC: Q7 and Q8 as two Nx=1 halves each, 3 mA each sits below the fT peak} -60 -120 0 0 0.25 0.25 {}
-T {R1 80 Ohm rsil: NIC conductance about 8 mS, for start-up at a = +0.9 with the VIC loss} 300 280 0 0 0.25 0.25 {}
+T {NIC: Q7 and Q8 as two Nx=1 halves each, 2.2 mA a half sits below the fT peak} -60 -120 0 0 0.25 0.25 {}
+T {R1 60 Ohm rsil: NIC conductance about 9 mS, so code 7 at VF = 2.4 V still starts at slow_hot} 300 280 0 0 0.25 0.25 {}
 T {CC 0.8 pF: coupling gain about 0.9 into the Q7 and Q8 bases} -160 -360 0 0 0.25 0.25 {}
 T {RB 2 kOhm to VB, VB = VCC - 0.2 V so Q7 and Q8 keep VCE below 1.5 V on overshoot} -460 -400 0 0 0.25 0.25 {}
-T {3.5 mA tails keep Q7 and Q8 out of cut-off at 0.4 V swing (k v / R1 = 3.3 mA peak)} -60 620 0 0 0.25 0.25 {}
+T {4.5 mA tails keep Q7 and Q8 out of cut-off at 0.45 V swing (k v / R1 = 4.4 mA peak)} -60 620 0 0 0.25 0.25 {}
 T {VIC: Q5 Q6 four Nx=1 units each at 2.8 mA, re small against C1 at 3 GHz} 1540 -120 0 0 0.25 0.25 {}
 T {C1 0.55 pF: k C1 about 0.3 pF at the tank, for 1.14 at code 7, slow corner} 1900 280 0 0 0.25 0.25 {}
 T {Splitters Q1 to Q4, four Nx=1 units each: fewer units reach the fT knee and a compresses} 1540 -560 0 0 0.25 0.25 {}
@@ -53,7 +53,7 @@ C {lab_pin.sym} -200 -170 0 0 {name=l22 lab=BP}
 C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=RB8 w=0.5e-6 l=3.8e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l23 lab=VB}
 C {lab_pin.sym} 600 -170 0 0 {name=l24 lab=BN}
-C {sg13g2_pr/rsil.sym} 300 200 0 0 {name=R1 w=1e-6 l=10.1e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 200 0 0 {name=R1 w=1e-6 l=7.5e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l25 lab=SHP}
 C {lab_pin.sym} 300 230 0 0 {name=l26 lab=SHN}
 C {sg13g2_pr/rppd.sym} -300 -200 0 0 {name=RVB w=1e-6 l=12e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
@@ -72,22 +72,22 @@ C {lab_pin.sym} -280 220 0 1 {name=l35 lab=NB0}
 C {lab_pin.sym} -320 250 0 0 {name=l36 lab=NBIAS}
 C {lab_pin.sym} -280 280 0 1 {name=l37 lab=GND}
 C {lab_pin.sym} -280 250 0 1 {name=l38 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MS3 l=0.45u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MS3 l=0.45u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l39 lab=SHP}
 C {lab_pin.sym} -20 400 0 0 {name=l40 lab=ENS}
 C {lab_pin.sym} 20 430 0 1 {name=l41 lab=N3}
 C {lab_pin.sym} 20 400 0 1 {name=l42 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 550 0 0 {name=MN3 l=1u w=350u ng=70 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 550 0 0 {name=MN3 l=1u w=450u ng=90 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 520 0 1 {name=l43 lab=N3}
 C {lab_pin.sym} -20 550 0 0 {name=l44 lab=NBIAS}
 C {lab_pin.sym} 20 580 0 1 {name=l45 lab=GND}
 C {lab_pin.sym} 20 550 0 1 {name=l46 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=MS4 l=0.45u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=MS4 l=0.45u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l47 lab=SHN}
 C {lab_pin.sym} 280 400 0 0 {name=l48 lab=ENS}
 C {lab_pin.sym} 320 430 0 1 {name=l49 lab=N4}
 C {lab_pin.sym} 320 400 0 1 {name=l50 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 550 0 0 {name=MN4 l=1u w=350u ng=70 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 550 0 0 {name=MN4 l=1u w=450u ng=90 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 520 0 1 {name=l51 lab=N4}
 C {lab_pin.sym} 280 550 0 0 {name=l52 lab=NBIAS}
 C {lab_pin.sym} 320 580 0 1 {name=l53 lab=GND}

@@ -6,7 +6,7 @@ Vcc vcc 0 PWL(0 0 1u {vdd} 4u {vdd} 4.5u 3.0 6.5u 3.0 7u 3.2 9u 3.2 9.5u 3.4 11.
 Iib vcc ibias 50u
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
-X1 vcc ibias en nbias pbias vref ens ensb 0 bias
+X1 vcc ibias en nbias pbias vref ens ensb ensf 0 bias
 Rload vref 0 90k
 
 .control

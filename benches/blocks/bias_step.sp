@@ -4,8 +4,9 @@ Vcc vcc 0 PWL(0 0 1u {vdd})
 Iib vcc ibias PWL(0 0 1u 50u)
 Ven en_drive 0 PWL(0 0 3u 0 3.0001u {vdd} 4u {vdd} 4.0001u 0)
 Ren en_drive en 1k
-X1 vcc ibias en nbias pbias vref ens ensb 0 bias
+X1 vcc ibias en nbias pbias vref ens ensb ensf 0 bias
 Cens ens 0 4p
+Censf ensf 0 0.5p
 Censb ensb 0 1p
 
 * LOAD STEP

@@ -10,7 +10,7 @@ Vf vf 0 PWL(0 1.2 3u 1.2 27u 2.4)
 
 * BIAS
 Iib vcc ibias PWL(0 0 1u 50u)
-Xbias vcc ibias en nbias pbias vref ens_bias ensb_bias 0 bias
+Xbias vcc ibias en nbias pbias vref ens_bias ensb_bias ensf_bias 0 bias
 
 * DUT
 Vmeas vcc vcc_tc 0

@@ -1,6 +1,6 @@
 # boxwood-tune
 
-boxwood-tune is a 2.5 GHz LC oscillator IP for the clock PLL of an optical-link transceiver, on IHP SG13G2, from a 3.0 to 3.6 V supply over -40 to 85 C. A cross-coupled negative-impedance converter (NIC) cancels the loss of a lumped tank inductor. The varactor is a variable-impedance converter (VIC) that emulates a differential capacitance a*C1, with a set linearly from the control voltage VF by a translinear control, after W.-Z. Chen and J.-T. Wu, "A 2-V 2-GHz BJT Variable Frequency Oscillator" (Sections II and III). A 3-bit MIM bank moves the band, and an amplitude loop holds the tank swing near 0.4 V with a PMOS shunt, so the NIC currents, and with them the VIC's drive, stay constant.
+boxwood-tune is a 2.5 GHz LC oscillator IP for the clock PLL of an optical-link transceiver, on IHP SG13G2, from a 3.0 to 3.6 V supply over -40 to 85 C. A cross-coupled negative-impedance converter (NIC) cancels the loss of a lumped tank inductor. The varactor is a variable-impedance converter (VIC) that emulates a differential capacitance a*C1, with a set linearly from the control voltage VF by a translinear control, after W.-Z. Chen and J.-T. Wu, "A 2-V 2-GHz BJT Variable Frequency Oscillator" (Sections II and III). A 3-bit MIM bank moves the band. The swing is held near 0.4 V peak by two PMOS shunts across the tank, so the NIC currents, and with them the VIC's drive, stay constant. One shunt follows VF open loop, because the VIC turns from gain to loss across the tuning range, and the other is driven by an amplitude loop that only trims the rest.
 
 ```
                       VCC
@@ -12,12 +12,13 @@ boxwood-tune is a 2.5 GHz LC oscillator IP for the clock PLL of an optical-link 
   TANKP --+------+--------+---------+--------+--+-- TANKN
           |      |        |         |        |
        [vco_core]   [trim_bank] [out_buffer] [agc]
-        nic + vic   TRIM[2:0]   EF + CML     peak detector,
-          ^   ^                  |           PI loop, PMOS shunt
-          |   VCP/VCN            +--> OUTP/OUTN (100 ohm on chip)
+        NIC + VIC   TRIM[2:0]   EF + CML     feed-forward shunt from VF,
+        (drawn)                  |           peak detector, PI loop shunt
+          ^                      +--> OUTP/OUTN (100 ohm on chip)
+          |   VCP/VCN
           |      ^
           |  [tune_ctrl] <-- VF
-  IBIAS, EN --> [bias] --> NBIAS, PBIAS, VREF (bandgap), ENS, ENSB
+  IBIAS, EN --> [bias] --> NBIAS (buffered), PBIAS, VREF (bandgap), ENS, ENSB, ENSF
 ```
 
 ## Ports

@@ -22,13 +22,13 @@ Substrate ties run under every MOS row and in two strips near the axis above the
 
 ## Results
 
-From `make layout` on commit 479976c (signoff 1.6c).
+From `make layout` after the NIC tails were widened to 4.5 mA and R1 cut to 60 Ohm (signoff 1.6c); the commit is the one that lands with this note.
 
 | Item | Result |
 |---|---|
 | DRC, kit KLayout deck | 0 errors (density and antenna rules not run) |
 | LVS, Magic and netgen | match |
-| Area | 17462 um2 (137.5 um x 127 um) |
+| Area | 17727 um2 |
 | LU.b and wide-metal spacing, tools/rulecheck.py | 0 failures |
 | Planted fault splitter_collector | caught by LVS |
 
@@ -38,19 +38,21 @@ The row of signoff/vco_core.toml is the core's negative differential conductance
 |---|---|---|---|---|
 | Negative conductance (mS) | 7.33 | 7.49 | 7.41 | 5.77 |
 
+These conductances are from commit 479976c, before the tails were widened; the CI run prints the current ones.
+
 ### Wiring capacitance
 
-Magic's extraction with parasitics "c", summed over every wiring capacitor on the net. The last column is the estimated wire load that nic.sch and vic.sch carried.
+Magic's extraction with parasitics "c" of the current layout (build/extracted/vco_core.spice), summed over every wiring capacitor on the net. The last column is the estimated wire load that the former nic and vic schematics carried.
 
 | Net | Extracted (fF) | Estimate (fF) |
 |---|---|---|
 | TANKP, TANKN | 36.4 each, of which 9.4 between them | 10 |
 | XP, XN | 23.4 each | 5 |
-| EP / EM | 37.8 / 41.6 | 5 |
-| SHP, SHN | 58.2 each | 8 |
+| EP / EM | 38.2 / 44.8 | 5 |
+| SHP, SHN | 67.6 each | 8 |
 | VCP / VCN | 24.8 / 27.1 | 10 |
 
-Every extracted load is well above its estimate, so the block benches of the oscillator should be rerun on the extracted core. EM carries 3.8 fF more than EP because C1's bottom plate (EM) is metal5 and its top plate (EP) is TopMetal1. VCN is the lower track and sits nearer the VIC row.
+Every extracted load is well above its estimate. The oscillator benches therefore simulate this extracted netlist, not the schematic. EM carries 6.6 fF more than EP because C1's bottom plate (EM) is metal5 and its top plate (EP) is TopMetal1. VCN is the lower track and sits nearer the VIC row.
 
 ### Emitter strap
 
