@@ -9,7 +9,7 @@ array set size {
     r1_l 7.5    r1_w 1
     rb_l 3.8    rb_w 0.5
     rvb_l 12    rvb_w 1
-    cc 23       cvb 20      c1 19.1
+    cc 23       cvb 20      c1 19.5
     mos_w 5     switch_l 0.45   sink_l 1
     ms3_nf 32   mn3_nf {45 45}
     ms1_nf 20   mn1_nf {28 28}

@@ -10,7 +10,7 @@ T {CC 0.8 pF: coupling gain about 0.9 into the Q7 and Q8 bases} -160 -360 0 0 0.
 T {RB 2 kOhm to VB, VB = VCC - 0.2 V so Q7 and Q8 keep VCE below 1.5 V on overshoot} -460 -400 0 0 0.25 0.25 {}
 T {4.5 mA tails keep Q7 and Q8 out of cut-off at 0.45 V swing (k v / R1 = 4.4 mA peak)} -60 620 0 0 0.25 0.25 {}
 T {VIC: Q5 Q6 four Nx=1 units each at 2.8 mA, re small against C1 at 3 GHz} 1540 -120 0 0 0.25 0.25 {}
-T {C1 0.55 pF: k C1 about 0.3 pF at the tank, for 1.14 at code 7, slow corner} 1900 280 0 0 0.25 0.25 {}
+T {C1 0.57 pF: k C1 about 0.35 pF at the tank, for 1.14 at code 7, slow_hot, with the drawn wiring} 1900 280 0 0 0.25 0.25 {}
 T {Splitters Q1 to Q4, four Nx=1 units each: fewer units reach the fT knee and a compresses} 1540 -560 0 0 0.25 0.25 {}
 T {I1 = I2 = 2.8 mA: C1 current is 2.3 mA peak at 3 GHz and 0.26 V emitter swing} 1540 620 0 0 0.25 0.25 {}
 C {iopin.sym} -800 -600 0 0 {name=p1 lab=VCC}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 2480 -30 0 1 {name=l83 lab=XN}
 C {lab_pin.sym} 2440 0 0 0 {name=l84 lab=SHN}
 C {lab_pin.sym} 2480 30 0 1 {name=l85 lab=EM}
 C {lab_pin.sym} 2480 0 0 1 {name=l86 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=C1 model=cap_cmim w=19.1e-6 l=19.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=C1 model=cap_cmim w=19.5e-6 l=19.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 170 0 0 {name=l87 lab=EP}
 C {lab_pin.sym} 2000 230 0 0 {name=l88 lab=EM}
 C {sg13g2_pr/npn13G2.sym} 1500 -300 0 0 {name=Q1A model=npn13G2 spiceprefix=X Nx=1}
