@@ -54,11 +54,11 @@ C {lab_pin.sym} 280 -140 0 0 {name=l26 lab=NBIAS}
 C {lab_pin.sym} 320 -110 0 0 {name=l27 lab=GND}
 C {lab_pin.sym} 320 -140 0 0 {name=l28 lab=GND}
 T {CML PAIR} 700 -760 0 0 0.4 0.4 {}
-T {660 Ohm drops 1.1 V at 1.7 mA, enough for VCE under 1.5 V cold without saturating the pair hot} 700 -720 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 720 -600 0 0 {name=R3 w=4e-6 l=9.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {860 Ohm drops 1.1 V at 1.3 mA, enough for VCE under 1.5 V cold without saturating the pair hot} 700 -720 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 720 -600 0 0 {name=R3 w=4e-6 l=12.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -630 0 0 {name=l29 lab=VCC}
 C {lab_pin.sym} 720 -570 0 0 {name=l30 lab=OUTP}
-C {sg13g2_pr/rppd.sym} 1020 -600 0 0 {name=R4 w=4e-6 l=9.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 -600 0 0 {name=R4 w=4e-6 l=12.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 -630 0 0 {name=l31 lab=VCC}
 C {lab_pin.sym} 1020 -570 0 0 {name=l32 lab=OUTN}
 T {on-chip 100 Ohm differential load} 1200 -640 0 0 0.25 0.25 {}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1400 -510 0 0 {name=l36 lab=GND}
 C {sg13g2_pr/cap_cpara.sym} 1500 -540 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1500 -570 0 0 {name=l37 lab=OUTN}
 C {lab_pin.sym} 1500 -510 0 0 {name=l38 lab=GND}
-T {Nx=4 keeps 3.4 mA peak below high injection} 700 -420 0 0 0.25 0.25 {}
+T {Nx=4 keeps 2.6 mA peak below high injection} 700 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 700 -480 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 720 -510 0 0 {name=l39 lab=OUTP}
 C {lab_pin.sym} 680 -480 0 0 {name=l40 lab=FN}
@@ -84,13 +84,13 @@ C {lab_pin.sym} 980 -480 0 0 {name=l44 lab=FP}
 C {lab_pin.sym} 1020 -450 0 0 {name=l45 lab=TAIL}
 C {lab_pin.sym} 1020 -480 0 0 {name=l46 lab=GND}
 T {TAIL SINK} 700 -380 0 0 0.4 0.4 {}
-T {3.4 mA, 34 NBIAS units. A narrow switch keeps the tail near 150 fF, because a wide one let the 2f tail swing pull 0.8 mA and saturate the pair} 700 -350 0 0 0.25 0.25 {}
+T {2.6 mA, 26 NBIAS units, cut from 3.4 mA to keep the power row. A narrow switch keeps the tail near 150 fF, because a wide one let the 2f tail swing pull 0.8 mA and saturate the pair} 700 -350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -260 0 0 {name=M5 l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -290 0 0 {name=l47 lab=TAIL}
 C {lab_pin.sym} 680 -260 0 0 {name=l48 lab=ENS}
 C {lab_pin.sym} 720 -230 0 0 {name=l49 lab=STAIL}
 C {lab_pin.sym} 720 -260 0 0 {name=l50 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -140 0 0 {name=M6 l=1u w=340u ng=68 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -140 0 0 {name=M6 l=1u w=260u ng=52 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -170 0 0 {name=l51 lab=STAIL}
 C {lab_pin.sym} 680 -140 0 0 {name=l52 lab=NBIAS}
 C {lab_pin.sym} 720 -110 0 0 {name=l53 lab=GND}
