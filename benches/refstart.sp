@@ -30,11 +30,10 @@ if outside[length(time) - 1] > 0
 end
 
 * REPORT
-* Settling counts from the end of each ramp.
-* A run that never settles prints no settling time and exits with an error.
+* Settling counts from the end of each ramp. A run that never settles reads as settling at
+* the end of the transient, which fails the row, and says so.
 if $failed > 0
-  echo "ERROR: VREF did not settle within 1% of 1.80 V"
-  quit 1
+  echo "VREF did not settle within 1% of 1.80 V by the end of the run"
 end
 let settle_ns = 1e9 * max(max(tran1.settle_fast, settle_slow), 0)
 let vref_v = tran1.vref_v

@@ -66,3 +66,20 @@ The reset switches tie G to GON through 20 uA, so after an operating point with 
 
 ## Error amplifier offset
 With three mirrors the OTA's output balances with about 5% of current mismatch, which at 0.4 kOhm degeneration moves the regulated swing by 40 to 50 mV across corners. The set point current (MPO) was raised from 15 to 19 uA to centre it; lower degeneration made the loop ring.
+
+## CML pair over 1.5 V at enable
+At enable the follower emitters and the CML tail drop by the rise of two Vbe (about 0.2 V each, from microamps to their working currents) and by the fall of the tank common mode, before the CML current has pulled OUTP and OUTN down through their loads. The pair then sees about 1.7 V for some 0.3 ns at slow. Attempts, each a startup bench at slow on the extracted core (build/explore, not kept):
+1. ENS edge slowed to 4 and 8 ns (RENS): 1.71 and 1.70 V.
+2. Follower switches narrowed to the CML switch's width per milliamp: 1.69 V.
+3. Standing bleed of 10 to 30 uA in the followers and the tail: 1.70 V.
+4. The buffer switched by the fast edge ENSF ahead of the core: 1.51 V with the 4 ns core edge, 1.66 V with a 6 ns one. Kept with the 4 ns edge.
+Status: open (vce_max_startup in signoff/pending). A cascode on the CML pair, or loads returned to a node that falls with the tank common mode, are the next candidates; the second costs the pair its headroom hot.
+
+## Power over 66 mW with the 4.5 mA NIC
+The codes bench at typical read 67.7 mW (signoff sim at commit 37adce8). Fix: the output buffer's CML tail from 3.4 to 2.6 mA, with its loads raised from 660 to 860 Ohm so the collector drop stays at 1.1 V. The output swing falls by about a quarter; the specification sets no output level.
+
+## Tuning range at slow_hot on the extracted core
+With the drawn wiring (SHP and SHN 68 fF, EP and EM about 40 fF) the code-7 range at slow_hot fell to 1.145 (signoff sim of the tuning bench at commit 37adce8). Fix: C1 from 0.55 to 0.57 pF.
+
+## Amplitude loop rings after a VF step
+With the feed-forward shunt the agc bench (VF step from 1.6 to 2.0 V at code 4) rings at about 220 MHz of envelope: 71% at slow, 66% typical, 61% fast, 13% slow_hot (limit 25%, full sign-off run in the work tree at commit cc8abdb). The first landing's 2 kOhm RZ gave its loop a proportional path that is now too fast against the envelope. Attempts, one agc bench each at slow (build/explore/agcv, not kept): RZ 1 kOhm 45.6%; RZ 4 kOhm 89.9%; CG 4 pF 80.4%; fast attack off 56.0%; RZ 0.5 kOhm 35.5%; RZ 1 kOhm with the attack off 31.5%; RZ 0.24 kOhm with the attack off 23.4%, with the regulated swing up from 427 to 455 mV; CG 1 pF with RZ 0.24 kOhm 58.0%. Status: open (agc_stability in signoff/pending). The last setting is the next candidate, once the start-up overshoot that the attack trims is held by other means.
