@@ -18,7 +18,7 @@ A proportional error amplifier with high gain around the envelope, which is an i
 The error pair's collector drove the shunt gate directly and saturated near 1.5 V, which left the shunt too weak at VF = 1.2 V (0.73 V swing, unregulated). Fix: two mirrors so the gate swings from rail to rail.
 
 ## Oscillation collapses after a full-band VF step
-A 1 ns VF step from 1.2 V to 2.4 V turns the VIC from gain to loss while the shunt is still on, and the envelope decays in about 10 ns, faster than the loop releases the shunt (about 55 mV/ns at the gate). The simulator has no noise, so the oscillator does not restart. Status: open (agc_stability in signoff/pending).
+A 1 ns VF step from 1.2 V to 2.4 V turns the VIC from gain to loss while the shunt is still on, and the envelope decays in about 10 ns, faster than the loop releases the shunt (about 55 mV/ns at the gate). The simulator has no noise, so the oscillator does not restart. Fix: the feed-forward shunt, which moves with VF (see below). The step bench now holds 329 to 425 mV 30 ns after each step at the four corners (sign-off run in the work tree at commit cc8abdb).
 
 ## No start-up at a = +0.9
 At code 0 and VF = 2.4 V the kick decayed, first at the slow corner and, once the trim bank and buffer loaded the tank, at typical too. The NIC conductance with R1 = 120 Ohm did not cover the inductor loss plus the VIC loss at a = +0.9. Fix: R1 = 80 Ohm and 3.5 mA tails, which keep Q7 and Q8 out of cut-off at the 3.3 mA peak of R1 current.
