@@ -14,7 +14,7 @@ C {iopin.sym} -480 -550 0 0 {name=p6 lab=NBIAS}
 C {iopin.sym} -480 -520 0 0 {name=p7 lab=ENS}
 C {iopin.sym} -480 -490 0 0 {name=p8 lab=GND}
 T {EMITTER FOLLOWERS} 0 -760 0 0 0.4 0.4 {}
-T {1.4 kOhm drops 0.42 V at 0.3 mA, keeps VCE under 1.5 V on the negative tank peak at slow and cold} 0 -720 0 0 0.25 0.25 {}
+T {1.4 kOhm drops 0.42 V at 0.3 mA, keeps VCE under 1.5 V on the negative tank peak at slow and cold. CF1 and CF2 hold the collectors still, because the pair's base current swung them by 0.6 V in phase with the emitter's trough} 0 -720 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 20 -600 0 0 {name=R1 w=2e-6 l=10.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=VCC}
 C {lab_pin.sym} 20 -570 0 0 {name=l2 lab=CFP}
@@ -54,11 +54,11 @@ C {lab_pin.sym} 280 -140 0 0 {name=l26 lab=NBIAS}
 C {lab_pin.sym} 320 -110 0 0 {name=l27 lab=GND}
 C {lab_pin.sym} 320 -140 0 0 {name=l28 lab=GND}
 T {CML PAIR} 700 -760 0 0 0.4 0.4 {}
-T {860 Ohm drops 1.1 V at 1.3 mA, enough for VCE under 1.5 V cold without saturating the pair hot} 700 -720 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 720 -600 0 0 {name=R3 w=4e-6 l=12.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {460 Ohm drops 0.6 V at 1.3 mA; the cascode Q5, Q6 takes the rest of the supply, so the pair stays under 1.5 V VCE at enable} 700 -720 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 720 -600 0 0 {name=R3 w=4e-6 l=6.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -630 0 0 {name=l29 lab=VCC}
 C {lab_pin.sym} 720 -570 0 0 {name=l30 lab=OUTP}
-C {sg13g2_pr/rppd.sym} 1020 -600 0 0 {name=R4 w=4e-6 l=12.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 -600 0 0 {name=R4 w=4e-6 l=6.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 -630 0 0 {name=l31 lab=VCC}
 C {lab_pin.sym} 1020 -570 0 0 {name=l32 lab=OUTN}
 T {on-chip 100 Ohm differential load} 1200 -640 0 0 0.25 0.25 {}
@@ -74,12 +74,12 @@ C {lab_pin.sym} 1500 -570 0 0 {name=l37 lab=OUTN}
 C {lab_pin.sym} 1500 -510 0 0 {name=l38 lab=GND}
 T {Nx=4 keeps 2.6 mA peak below high injection} 700 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 700 -480 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 720 -510 0 0 {name=l39 lab=OUTP}
+C {lab_pin.sym} 720 -510 0 0 {name=l39 lab=KP}
 C {lab_pin.sym} 680 -480 0 0 {name=l40 lab=FN}
 C {lab_pin.sym} 720 -450 0 0 {name=l41 lab=TAIL}
 C {lab_pin.sym} 720 -480 0 0 {name=l42 lab=GND}
 C {sg13g2_pr/npn13G2.sym} 1000 -480 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 1020 -510 0 0 {name=l43 lab=OUTN}
+C {lab_pin.sym} 1020 -510 0 0 {name=l43 lab=KN}
 C {lab_pin.sym} 980 -480 0 0 {name=l44 lab=FP}
 C {lab_pin.sym} 1020 -450 0 0 {name=l45 lab=TAIL}
 C {lab_pin.sym} 1020 -480 0 0 {name=l46 lab=GND}
@@ -95,3 +95,38 @@ C {lab_pin.sym} 720 -170 0 0 {name=l51 lab=STAIL}
 C {lab_pin.sym} 680 -140 0 0 {name=l52 lab=NBIAS}
 C {lab_pin.sym} 720 -110 0 0 {name=l53 lab=GND}
 C {lab_pin.sym} 720 -140 0 0 {name=l54 lab=GND}
+T {CASCODE} 1700 -760 0 0 0.4 0.4 {}
+T {bases 0.5 V below VCC, so neither the cascode nor the pair sees more than about 1.45 V cold, with the outputs at VCC at enable} 1700 -720 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 1700 -600 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 1720 -630 0 0 {name=l90 lab=OUTP}
+C {lab_pin.sym} 1680 -600 0 0 {name=l91 lab=CB}
+C {lab_pin.sym} 1720 -570 0 0 {name=l92 lab=KP}
+C {lab_pin.sym} 1720 -600 0 0 {name=l93 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 2000 -600 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 2020 -630 0 0 {name=l94 lab=OUTN}
+C {lab_pin.sym} 1980 -600 0 0 {name=l95 lab=CB}
+C {lab_pin.sym} 2020 -570 0 0 {name=l96 lab=KN}
+C {lab_pin.sym} 2020 -600 0 0 {name=l97 lab=GND}
+T {100 uA into 4.5 kOhm; CCB holds the bases against the 2f collector current} 1700 -440 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1720 -360 0 0 {name=RCB w=1e-6 l=17.3e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1720 -390 0 0 {name=l98 lab=VCC}
+C {lab_pin.sym} 1720 -330 0 0 {name=l99 lab=CB}
+C {sg13g2_pr/cap_cmim.sym} 1900 -360 0 0 {name=CCB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -390 0 0 {name=l100 lab=VCC}
+C {lab_pin.sym} 1900 -330 0 0 {name=l101 lab=CB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -260 0 0 {name=M7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -290 0 0 {name=l102 lab=CB}
+C {lab_pin.sym} 1680 -260 0 0 {name=l103 lab=ENS}
+C {lab_pin.sym} 1720 -230 0 0 {name=l104 lab=SCB}
+C {lab_pin.sym} 1720 -260 0 0 {name=l105 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -140 0 0 {name=M8 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -170 0 0 {name=l106 lab=SCB}
+C {lab_pin.sym} 1680 -140 0 0 {name=l107 lab=NBIAS}
+C {lab_pin.sym} 1720 -110 0 0 {name=l108 lab=GND}
+C {lab_pin.sym} 1720 -140 0 0 {name=l109 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 2300 -600 0 0 {name=CF1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 -630 0 0 {name=l110 lab=VCC}
+C {lab_pin.sym} 2300 -570 0 0 {name=l111 lab=CFP}
+C {sg13g2_pr/cap_cmim.sym} 2450 -600 0 0 {name=CF2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2450 -630 0 0 {name=l112 lab=VCC}
+C {lab_pin.sym} 2450 -570 0 0 {name=l113 lab=CFN}

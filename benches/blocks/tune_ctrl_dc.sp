@@ -18,10 +18,23 @@ X1 vcc_tc vf vref vcp vcn nbias pbias ens ensb 0 tune_ctrl
 
 * SPLITTER LOAD
 Vcol col 0 PWL(0 0 1u {vdd-0.4})
-XS1 colp1 vcp tail1 0 npn13G2 Nx=1
-XS2 coln1 vcn tail1 0 npn13G2 Nx=1
-XS3 colp2 vcp tail2 0 npn13G2 Nx=1
-XS4 coln2 vcn tail2 0 npn13G2 Nx=1
+* four units a splitter, as drawn in vco_core
+XS1A colp1 vcp tail1 0 npn13G2 Nx=1
+XS1B colp1 vcp tail1 0 npn13G2 Nx=1
+XS1C colp1 vcp tail1 0 npn13G2 Nx=1
+XS1D colp1 vcp tail1 0 npn13G2 Nx=1
+XS2A coln1 vcn tail1 0 npn13G2 Nx=1
+XS2B coln1 vcn tail1 0 npn13G2 Nx=1
+XS2C coln1 vcn tail1 0 npn13G2 Nx=1
+XS2D coln1 vcn tail1 0 npn13G2 Nx=1
+XS3A colp2 vcp tail2 0 npn13G2 Nx=1
+XS3B colp2 vcp tail2 0 npn13G2 Nx=1
+XS3C colp2 vcp tail2 0 npn13G2 Nx=1
+XS3D colp2 vcp tail2 0 npn13G2 Nx=1
+XS4A coln2 vcn tail2 0 npn13G2 Nx=1
+XS4B coln2 vcn tail2 0 npn13G2 Nx=1
+XS4C coln2 vcn tail2 0 npn13G2 Nx=1
+XS4D coln2 vcn tail2 0 npn13G2 Nx=1
 It1 tail1 0 PWL(0 0 1u 0 2u 2.8m)
 It2 tail2 0 PWL(0 0 1u 0 2u 2.8m)
 Vp1 col colp1 0
@@ -32,7 +45,9 @@ Vn2 col coln2 0
 .control
 save v(vf) v(vref) v(vcc) v(vcp) v(vcn) v(x1.k9) v(x1.e9) v(x1.k10) v(x1.e10) v(x1.u1) v(x1.u2)
 + i(Vp1) i(Vp2) i(Vn1) i(Vn2) i(Vmeas)
-tran 20n 27u uic
+* 5 ns steps at most, because longer ones failed on the load HBTs during the supply ramp at
+* some crossings
+tran 20n 27u 0 5n uic
 
 * GAIN FACTOR
 let ip = i(Vp1) + i(Vp2)
