@@ -4,7 +4,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1;
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(BLOCKS))
 
 .PHONY: all netlist
-all: netlist build/netlist/vco_core.spice build/extracted/vco_core.spice build/netlist/hbt_pairs.txt
+all: netlist build/netlist/vco_core.spice build/extracted/vco_core.spice build/netlist/hbt_pairs.txt build/model/boxwood_vco.osdi
 
 netlist: $(NETLISTS)
 
@@ -30,7 +30,7 @@ build/netlist/hbt_pairs.txt: tools/hbtlist.tcl spice/boxwood_vco.spice $(NETLIST
 	tclsh tools/hbtlist.tcl build/netlist/hbt_save.inc $@ build/netlist/hbt_init.inc spice/boxwood_vco.spice $(NETLISTS) build/extracted/vco_core.spice
 
 # TESTS AND RUNS
-.PHONY: test trim sim-typ corners mc crossings bandgap-levels trim-params layout model datasheet
+.PHONY: test trim sim-typ corners mc crossings block-crossings bandgap-levels trim-params layout model datasheet
 
 test:
 	tclsh tests/run.tcl
@@ -53,6 +53,12 @@ mc: all
 ONLY :=
 crossings: all
 	tclsh tools/crossings.tcl $(if $(ONLY),--only "$(ONLY)")
+
+# each block's shortest bench at tt, ss and ff, -40 and 85 C, 3.0 and 3.6 V, passives with and against
+# the process (100 runs, 2 at a time)
+BLOCKS_ONLY :=
+block-crossings: all
+	tclsh tools/blockcrossings.tcl $(if $(BLOCKS_ONLY),--only "$(BLOCKS_ONLY)")
 
 # settled levels of the bias block, which the oscillator benches hold for their operating point
 bandgap-levels: all
@@ -81,6 +87,27 @@ layout: build/layout/vco_core.gds build/netlist/vco_core.spice
 layout-picture: build/layout/vco_core.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/vco_core.gds doc/vco_core_layout.png
 
-model datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# MODEL
+build/model/boxwood_vco.osdi: model/boxwood_vco.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# The model bench at typical through signoff, then the model's own curves over every code
+model: all
+	signoff sim signoff/boxwood.toml model --corner typ --out build/model/signoff
+	tclsh tools/modelcurves.tcl build/model/signoff typ build/model/typ
+
+# DATASHEET
+# doc/datasheet.md and its plots from the last sign-off run and the model's records. RUN_COMMIT
+# names the run's commit where the run's inputs match several; the generator checks it.
+SIGNOFF_RUN := build/signoff/boxwood
+MODEL_RECORDS := build/model/typ
+RUN_COMMIT :=
+datasheet:
+	@command -v gnuplot > /dev/null || { echo "make datasheet: gnuplot is not installed (Debian package gnuplot-nox)" >&2; exit 1; }
+	@test -f $(SIGNOFF_RUN)/report.json || { echo "make datasheet: $(SIGNOFF_RUN) holds no sign-off run (no report.json)" >&2; exit 1; }
+	$(MAKE) layout-picture
+	tclsh tools/plots.tcl --run $(SIGNOFF_RUN) --model $(MODEL_RECORDS) --out doc --work build/datasheet
+	tclsh tools/datasheet.tcl --run $(SIGNOFF_RUN) --model $(MODEL_RECORDS) --plots build/datasheet/plots.txt \
+		--commit "$(RUN_COMMIT)" --out doc/datasheet.md \
+		--command "make datasheet SIGNOFF_RUN=$(SIGNOFF_RUN) MODEL_RECORDS=$(MODEL_RECORDS)$(if $(RUN_COMMIT), RUN_COMMIT=$(RUN_COMMIT))"

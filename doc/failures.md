@@ -82,4 +82,19 @@ The codes bench at typical read 67.7 mW (signoff sim at commit 37adce8). Fix: th
 With the drawn wiring (SHP and SHN 68 fF, EP and EM about 40 fF) the code-7 range at slow_hot fell to 1.145 (signoff sim of the tuning bench at commit 37adce8). Fix: C1 from 0.55 to 0.57 pF.
 
 ## Amplitude loop rings after a VF step
-With the feed-forward shunt the agc bench (VF step from 1.6 to 2.0 V at code 4) rings at about 220 MHz of envelope: 71% at slow, 66% typical, 61% fast, 13% slow_hot (limit 25%, full sign-off run in the work tree at commit cc8abdb). The first landing's 2 kOhm RZ gave its loop a proportional path that is now too fast against the envelope. Attempts, one agc bench each at slow (build/explore/agcv, not kept): RZ 1 kOhm 45.6%; RZ 4 kOhm 89.9%; CG 4 pF 80.4%; fast attack off 56.0%; RZ 0.5 kOhm 35.5%; RZ 1 kOhm with the attack off 31.5%; RZ 0.24 kOhm with the attack off 23.4%, with the regulated swing up from 427 to 455 mV; CG 1 pF with RZ 0.24 kOhm 58.0%. Status: open (agc_stability in signoff/pending). The last setting is the next candidate, once the start-up overshoot that the attack trims is held by other means.
+With the feed-forward shunt the agc bench (VF step from 1.6 to 2.0 V at code 4) rings at about 220 MHz of envelope: 71% at slow, 66% typical, 61% fast, 13% slow_hot (limit 25%, full sign-off run in the work tree at commit cc8abdb). The first landing's 2 kOhm RZ gave its loop a proportional path that is now too fast against the envelope. Attempts, one agc bench each at slow (build/explore/agcv, not kept): RZ 1 kOhm 45.6%; RZ 4 kOhm 89.9%; CG 4 pF 80.4%; fast attack off 56.0%; RZ 0.5 kOhm 35.5%; RZ 1 kOhm with the attack off 31.5%; RZ 0.24 kOhm with the attack off 23.4%, with the regulated swing up from 427 to 455 mV; CG 1 pF with RZ 0.24 kOhm 58.0%. A second round, one tools/simdeck run of the agc bench each on the extracted core (build/explore/agcr, not kept), showed that the ringing is the loop's proportional path: the first excursion is the dip of about 75 mV that the VF step itself causes, and the G node then overshoots before the integrator catches it. RZ 0.24 kOhm with CG 4 pF read 19.0% slow, 17.7% typical and 26.1% fast. RZ 0.24 kOhm with CG 6 pF read 10.8% slow, 8.7% typical, 16.9% fast and 1.6% slow_hot, and 10.3% slow and 17.7% fast under signoff sim, with the regulated swing unchanged (427 mV slow). Moving the attack pair's output to the feed-forward shunt gate did not help start-up and raised the fast swing to 403 mV. The 6 pF loop was withdrawn before landing. Without the proportional path the loop shunt releases too slowly after the full-band step from VF = 1.2 to 2.4 V, and at slow_hot the oscillation died within 2 ns of the step and took 35 ns to come back (step bench, one tools/simdeck run, build/explore/mcl, not kept). Status: open (agc_stability in signoff/pending). A loop that is fast to release and slow to pull, for example the proportional path through a diode, is the next candidate.
+
+## Control range short of 0.9 at 85 C
+The block crossings (doc/block_crossings.md, commit 03ef47b) run tune_ctrl alone with the splitter load of the drawn core. At -40 C a spans -0.96 to +0.99, but at 85 C the low end reaches only -0.873 to -0.894 at every process, against the design's +-0.9. The translinear's VT ln((1 + a)/(1 - a)) term grows with temperature, so the same VF swing buys less a hot. The tuning range that this costs is held by the tuning_ratio row, which is met at ss, 85 C, 3.0 V (1.146). Status: listed in signoff/pending; no attempt made yet.
+
+## Block bench of tune_ctrl loaded it with one splitter unit a side
+benches/blocks/tune_ctrl_dc.sp drove one Nx = 1 device a splitter at the full 2.8 mA, while the drawn core has four. The load ran at four times the diodes' current density, so a read -0.71 to +0.83 at typical and the bench failed to converge at four crossings during the supply ramp. Fix: four units a splitter in the bench, and at most 5 ns steps through the ramp. a then reads -0.92 to +0.97 at typical.
+
+## Phase-noise form double-counted the load
+The first noise bench took the noise factor and the signal power on the tank's own loss but put the loaded Q into Leeson's form, which counts the load twice and read -92.2 dBc/Hz at typical (commit 426be9c). Fix: the tank's own Q beside them, which gives the same figure as taking all three on the loaded loss, -105.0 dBc/Hz (doc/noise.md).
+
+## Loop gate 0.4 V above its reset level with the tank quiet
+With EN high and no swing the OTA drives G up, and the clamp MCL (10u) that holds G at the replica level GON needs 0.4 V more gate drive to sink the OTA's full output. Every steady-state bench starts that way from its operating point, so the loop shunt comes about 12 ns late and the start-up overshoot reached 714 to 825 mV, with 1.64 to 1.65 V VCE at slow and slow_hot (one tools/simdeck run each at code 0, VF = 1.8 V at slow, fast and slow_hot, build/explore/gon, not kept). MCL 80u held G within 0.1 V of GON and cut the overshoot to 572 to 668 mV, but then the shunt conducted on the swing's peaks where the loop wants it off, and code 7 at VF = 2.4 V fell to 249 mV at slow_hot (tuning bench, .ci/run of commit 7f4662f). MCL 22u gave 324 mV there and still 1.65 V VCE at code 0, VF = 1.2 V (one tools/simdeck run each). MCL stays 10u. Status: open (vce_max in signoff/pending). The clamp needs a reference that follows the swing, or the overshoot another limiter.
+
+## Output buffer over 1.5 V VCE at enable and through the overshoot
+Two causes remained after the four attempts above. The CML pair saw the outputs at VCC while its tail fell at enable, and the follower collectors swung by 0.6 V through R1 and R2 in phase with the emitter's trough, because the pair's base current is large at 2.5 GHz. A 2.0 kOhm follower load in place of 1.4 kOhm moved the followers by only 0.02 V for that reason (1.58 V at slow, code 0, VF = 1.8 V). Fix: the cascode Q5, Q6 with its bases 0.5 V below VCC and 460 Ohm loads, and CF1, CF2 across R1 and R2. With the landed amplitude loop, one tools/simdeck run each (build/explore/final, not kept) then read 1.49 V in the start-up bench at slow, on the peak detector QD1, QD2 at enable, and the NIC pair was the highest at slow_hot, 1.54 V for code 0 at VF = 1.2 V and after the step back in the step bench. No buffer device was above 1.46 V in those runs.
