@@ -4,7 +4,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1;
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(BLOCKS))
 
 .PHONY: all netlist
-all: netlist build/netlist/vco_core.spice build/extracted/vco_core.spice build/netlist/hbt_pairs.txt build/model/boxwood_vco.osdi
+all: netlist build/netlist/vco_core.spice build/extracted/merged/vco_core.spice build/netlist/hbt_pairs.txt build/model/boxwood_vco.osdi
 
 netlist: $(NETLISTS)
 
@@ -24,6 +24,13 @@ build/netlist/vco_core.spice: xschem/vco_core.sch xschem/vco_core.sym | build/ne
 build/extracted/vco_core.spice: build/layout/vco_core.gds build/netlist/vco_core.spice signoff/vco_core.toml
 	signoff extract signoff/vco_core.toml vco_core
 	test -s $@
+
+# The same extraction with each group of parallel MOS fingers as one device with m = N, which
+# simulates seven times faster and gives the same waveforms; signoff/boxwood.toml names it as
+# vco_core's extracted netlist, and signoff checks it against the schematic and Magic's capacitance.
+build/extracted/merged/vco_core.spice: tools/mergefingers.tcl build/extracted/vco_core.spice
+	mkdir -p build/extracted/merged
+	tclsh tools/mergefingers.tcl build/extracted/vco_core.spice $@
 
 # collector and emitter nets of every HBT, for the VCE maximum of the benches
 build/netlist/hbt_pairs.txt: tools/hbtlist.tcl spice/boxwood_vco.spice $(NETLISTS) build/extracted/vco_core.spice

@@ -1,6 +1,6 @@
 boxwood agc bench: VF step in mid-band, envelope ringing
 .include spice/boxwood_vco.spice
-.include build/extracted/vco_core.spice
+.include build/extracted/merged/vco_core.spice
 .include benches/fixture.spice
 .param vf=1.6 code=4 tstep=50n vfstep=2.0
 .save v(xdut.tankp) v(xdut.tankn) v(xdut.xagc.g)

@@ -1,6 +1,6 @@
 boxwood crossing bench: one extreme point of the band, code and VF from the run's parameters
 .include spice/boxwood_vco.spice
-.include build/extracted/vco_core.spice
+.include build/extracted/merged/vco_core.spice
 .include build/netlist/hbt_save.inc
 .include benches/fixture.spice
 .save v(xdut.tankp) v(xdut.tankn)

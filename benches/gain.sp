@@ -1,6 +1,6 @@
 boxwood gain bench: code 4, six points over the middle 80% of VF
 .include spice/boxwood_vco.spice
-.include build/extracted/vco_core.spice
+.include build/extracted/merged/vco_core.spice
 .include benches/fixture.spice
 .param vf=1.8 code=4
 .save v(xdut.tankp) v(xdut.tankn)

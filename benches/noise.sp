@@ -1,5 +1,5 @@
 boxwood noise bench: phase-noise estimate at 1 MHz from .noise of the linearised loop, code 4, mid-scale VF
-.include build/extracted/vco_core.spice
+.include build/extracted/merged/vco_core.spice
 .include benches/bandgap_levels.spice
 
 * DEVICE NOISE

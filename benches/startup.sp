@@ -1,6 +1,6 @@
 boxwood startup bench: EN step with a 1 mV kick, code 0, VF at its top
 .include spice/boxwood_vco.spice
-.include build/extracted/vco_core.spice
+.include build/extracted/merged/vco_core.spice
 .include build/netlist/hbt_save.inc
 .include benches/fixture.spice
 * EN stays low for 40 ns, as long as the amplitude loop's reset takes to settle from the operating point

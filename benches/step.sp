@@ -1,6 +1,6 @@
 boxwood step bench: code 4, full-band VF steps of 1 ns up and back
 .include spice/boxwood_vco.spice
-.include build/extracted/vco_core.spice
+.include build/extracted/merged/vco_core.spice
 .include build/netlist/hbt_save.inc
 .include benches/fixture.spice
 .param vf=1.2 code=4 tstep=60n vfstep=2.4 tback=100n

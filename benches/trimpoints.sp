@@ -1,6 +1,6 @@
 boxwood trim points: code 4 at both ends and the middle of VF
 .include spice/boxwood_vco.spice
-.include build/extracted/vco_core.spice
+.include build/extracted/merged/vco_core.spice
 .include benches/fixture.spice
 .param vf=1.8 code=4
 .save v(xdut.tankp) v(xdut.tankn)

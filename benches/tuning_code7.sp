@@ -1,6 +1,6 @@
 boxwood tuning bench at code 7 alone, for mismatch samples
 .include spice/boxwood_vco.spice
-.include build/extracted/vco_core.spice
+.include build/extracted/merged/vco_core.spice
 .include build/netlist/hbt_save.inc
 .include benches/fixture.spice
 .param vf=1.8 code=7
