@@ -1,16 +1,7 @@
-# Merge the MOS fingers of an extraction into one device per parallel group.
 # usage: tclsh tools/mergefingers.tcl IN.spice OUT.spice
-#
-# Magic writes every drawn finger of the vco_core tail and switch transistors as a device of its
-# own: 398 PSP instances for 18 schematic devices, which is most of the simulator's equations and
-# device-load time. Fingers that share all four nets and every size parameter are the same
-# device repeated, so one instance with m = N is the same circuit: the kit's subcircuit passes m
-# to PSP's mult, and its mismatch sigma goes as 1/sqrt(m*l*w), as for N fingers drawn apart.
-# Source and drain are put in one order first, with their areas and perimeters, so a finger
-# drawn mirrored joins its group. Every other line (HBTs, MIMs, resistors, wiring capacitors) is
-# copied as it stands, so the device names that the benches probe are unchanged.
-# The output says that this script wrote it; signoff takes it as vco_core's own extraction and
-# checks it against the schematic and Magic's capacitance.
+# Magic writes every drawn finger as a device of its own, 398 PSP instances in vco_core. Fingers
+# on the same four nets with the same sizes become one device with m = N, which the kit passes to
+# PSP's mult and to the 1/sqrt(m*l*w) of its mismatch, so the circuit is the same.
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh tools/mergefingers.tcl IN.spice OUT.spice"
