@@ -29,7 +29,7 @@ if {![file isfile $osdi]} {
 set codes {0 4 7}
 set vfs {1.2 1.44 1.68 1.92 2.16 2.4}
 set analysis "tran 10p 55n 0 10p"
-set limit 3
+set limit 4
 cd $folder
 
 # RUNNING DECKS
@@ -54,8 +54,9 @@ proc read_deck {path} {
     return [list [lindex $lines 0] [join [lrange $lines 1 end] \n]]
 }
 
+# ngspice's notes go to stderr, which would break the printed rows where the two streams meet
 proc start {name} {
-    return [open [list | sh -c "exec ngspice -b $name.sp < /dev/null > $name.log 2>&1"] r]
+    return [open [list | sh -c "exec ngspice -b $name.sp < /dev/null > $name.log 2> $name.err"] r]
 }
 
 # Waits for a run; a failed run, or one whose log reports an error, ends the bench.
@@ -64,9 +65,14 @@ proc finish {name channel} {
     if {![file isfile $name.log]} {
         fail "$name: no log"
     }
-    set log [open $name.log]
-    set text [read $log]
-    close $log
+    set text ""
+    foreach file [list $name.log $name.err] {
+        if {[file isfile $file]} {
+            set log [open $file]
+            append text [read $log]
+            close $log
+        }
+    }
     if {$failed} {
         fail "ngspice failed on $name ([lindex [split $message \n] 0])"
     }
@@ -114,7 +120,26 @@ if {![regsub -line {^SHUNT$} $body $shunt body]} {
     fail "benches/model/loop_shunt_ac.sp has no SHUNT line"
 }
 write_file shunt.sp [deck_text $title $body]
-run_decks {tank_tran tank_ac tune bank shunt}
+# TRANSISTORS
+# One deck a code, run beside the block decks because the fit does not need them. The operating
+# point of the whole circuit fails now and then for one gmin and not for its neighbours (see the
+# trim bench), and then fails here.
+foreach code $codes {
+    set body ".include $root/spice/boxwood_vco.spice
+.include $root/benches/fixture.spice
+.param vf=1.8 code=$code
+.save v(xdut.tankp) v(xdut.tankn)
+.control
+option method=gear reltol=1e-4 gmin=1e-11
+alterparam bgtemp=\$temp
+"
+    foreach vf $vfs {
+        append body "alterparam vf=$vf\nreset\n$analysis\nwrite transistor_c${code}_vf$vf.raw\n"
+    }
+    append body ".endc\n.end"
+    write_file transistor_c$code.sp [deck_text "boxwood model bench, transistors at code $code" $body]
+}
+run_decks {tank_tran transistor_c0 transistor_c4 transistor_c7 tank_ac tune bank shunt}
 
 # FIT
 if {[catch {
@@ -257,26 +282,7 @@ write_file boxwood_vco.model $card
 write_file model.sp [modelfit::model_deck "boxwood model at codes [join $codes {, }]" $header \
     [file join $folder boxwood_vco.model] $osdi $codes $vfs $analysis model]
 
-# TRANSISTORS
-# One deck a code, run side by side; the operating point of the whole circuit fails now and
-# then for one gmin and not for its neighbours (see the trim bench), and then fails here.
-set runs "alterparam bgtemp=\$temp\n"
-foreach code $codes {
-    set body ".include $root/spice/boxwood_vco.spice
-.include $root/benches/fixture.spice
-.param vf=1.8 code=$code
-.save v(xdut.tankp) v(xdut.tankn)
-.control
-option method=gear reltol=1e-4 gmin=1e-11
-alterparam bgtemp=\$temp
-"
-    foreach vf $vfs {
-        append body "alterparam vf=$vf\nreset\n$analysis\nwrite transistor_c${code}_vf$vf.raw\n"
-    }
-    append body ".endc\n.end"
-    write_file transistor_c$code.sp [deck_text "boxwood model bench, transistors at code $code" $body]
-}
-run_decks [list model transistor_c0 transistor_c4 transistor_c7]
+run_decks [list model]
 
 # FIGURES
 set errors {}
