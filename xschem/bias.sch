@@ -111,13 +111,14 @@ C {lab_pin.sym} 260 230 0 0 {name=l52 lab=VB}
 C {sg13g2_pr/rppd.sym} 260 320 0 0 {name=RB w=1u l=45.88u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 290 0 0 {name=l53 lab=VB}
 C {lab_pin.sym} 260 350 0 0 {name=l54 lab=GND}
-T {Miller cap sets the dominant pole at X, RZ moves its zero to the left half plane. CC is 1.35 pF so the loop crosses at 6 to 9 MHz with 67 degrees or more. The tune_ctrl bases load VREF with 1 to 2 uA that moves with VF, and 5 pF took 100 ns to recover from it} 320 40 0 0 0.25 0.25 {}
+T {Miller cap sets the dominant pole at X, RZ moves its zero to the left half plane} 320 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 380 100 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 380 70 0 0 {name=l55 lab=X}
 C {lab_pin.sym} 380 130 0 0 {name=l56 lab=CZ}
 C {sg13g2_pr/rppd.sym} 380 220 0 0 {name=RZ w=1u l=12u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 190 0 0 {name=l111 lab=CZ}
 C {lab_pin.sym} 380 250 0 0 {name=l112 lab=VREF}
+T {CC of 1.35 pF puts the crossover at 6 to 9 MHz with at least 67 degrees of margin. The tune_ctrl bases draw 1 to 2 uA from VREF, moving with VF, and 5 pF took 100 ns to recover from that step} 320 270 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 480 100 0 0 {name=CO model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 480 70 0 0 {name=l57 lab=VREF}
 C {lab_pin.sym} 480 130 0 0 {name=l58 lab=GND}
