@@ -118,7 +118,7 @@ C {lab_pin.sym} 380 130 0 0 {name=l56 lab=CZ}
 C {sg13g2_pr/rppd.sym} 380 220 0 0 {name=RZ w=1u l=12u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 190 0 0 {name=l111 lab=CZ}
 C {lab_pin.sym} 380 250 0 0 {name=l112 lab=VREF}
-T {CC of 1.35 pF puts the crossover at 6 to 9 MHz with at least 67 degrees of margin. The tune_ctrl bases draw 1 to 2 uA from VREF, moving with VF, and 5 pF took 100 ns to recover from that step} 320 270 0 0 0.25 0.25 {}
+T {CC of 1.35 pF puts the crossover at 6 to 9.5 MHz with at least 66 degrees of phase margin. The tune_ctrl bases draw 1 to 2 uA from VREF, moving with VF, and 5 pF took 100 ns to recover from that step} 320 270 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 480 100 0 0 {name=CO model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 480 70 0 0 {name=l57 lab=VREF}
 C {lab_pin.sym} 480 130 0 0 {name=l58 lab=GND}
