@@ -21,7 +21,7 @@ Without the kick the oscillation starts about 15 ns later, and the window error 
 ### Attempts
 
 1. CC swept with RZ at 7.4 um, bias block alone with a 1 uA step (folders s1_*, bv_cc*). The window error at slow_hot is 0.143% with 58 um, 0.056% with 36 um, 0.019% with 30 um and +0.005% with 26 um. The dip itself stays at 0.19 to 0.21%, because it is set by the output device and the VREF capacitance, not by CC.
-2. Loop gain broken at the HBT bases (build/explore/bias/lg.sp, folders lg_*). With CC at 30 um and RZ at 7.4 um the phase margin is 63 degrees at fast and 68 degrees at slow_hot, and with 22 um it falls to 48 degrees at fast. The 0.15 pF of the first design oscillated for the same reason.
+2. Loop gain broken at the HBT bases (build/explore/bias/lg.sp, folders lg_*). With CC at 30 um and RZ at 7.4 um the phase margin is 63 degrees at fast and 68 degrees at slow_hot, and with 22 um it falls to 48 degrees at fast. The 0.15 pF of the first design oscillated for the same reason. The cascodes take their gates from VREF, so the broken loop keeps an inner path and these margins are a guide only. The step responses agree with them.
 3. RZ raised to 12 and 16 um with CC at 30 um. The phase margin rises to 67 and 71 degrees at fast, but 16 um leaves a slower tail in the window (0.027% at slow_hot against 0.024% with 12 um). CC 28 um with RZ 12 um overshoots by 3% at fast.
 4. CC 30 x 30 um (1.35 pF) with RZ 12 um, committed. The loop crosses over at 6.0 to 9.4 MHz with a phase margin of 67 to 76 degrees at the four corners, and of 66 to 77 degrees at six more corners with -40 and 85 C, 3.0 and 3.6 V and the wcs and bcs passives (folders lgf_*). The gain is at least 13 dB below unity where the phase first reaches -180 degrees. A first version put the new reason into the existing Miller note, which broke the context of the planted fault tests/faults/bandgap_divider.patch, so the reason now has a note of its own beside RZ. With the patch applied, refstart still reads VREF 1.677 V and never settles (a5_fault_refstart_typ).
 
