@@ -6,17 +6,17 @@ The row vref_settled read 0.043% typical, 0.044% slow, 0.029% fast and 0.167% at
 
 ### Cause
 
-VREF starts to fall at t = 0, before the kick at 1 ns, and it falls by the same amount whether the core oscillates or not. The bias block's loads are held at the levels of the block alone, which carries no load on VREF. In the oscillator the bases of Q10A to Q10D in tune_ctrl draw 0.8 uA from VREF at VF = 1.8 V and 1.8 uA at VF = 1.2 V, so the bandgap sees a load step at t = 0 and a second one while VF moves (0.5 to 1.5 ns). The loop crosses over at only 1.7 MHz at slow_hot, so VREF takes about 100 ns to recover from a 3 mV dip. NBIAS, PBIAS and the IBIAS node do not feed the bandgap and stay within 2 mV, the supply is an ideal source in the benches, and the HBT thermal nodes move by 3 mK, which is worth about 6 uV of VBE.
+VREF starts to fall at t = 0, before the kick at 1 ns, and it falls by the same amount whether the core oscillates or not. The benches hold the bias block's nodes at the levels of the block alone, which has no load on VREF. In the oscillator the bases of Q10A to Q10D in tune_ctrl draw 0.8 uA from VREF at VF = 1.8 V and 1.8 uA at VF = 1.2 V, so the bandgap sees a load step at t = 0 and a second one while VF moves (0.5 to 1.5 ns). The loop crosses over at only 1.7 MHz at slow_hot, so VREF takes about 100 ns to recover from a 3 mV dip. NBIAS, PBIAS and the IBIAS node do not feed the bandgap and stay within 4 mV, and the supply is an ideal source in the benches. The HBT thermal nodes move by 3 mK, which is worth a few microvolts of VBE.
 
 | Run | Corner | Point | vref_error_pct | Folder |
 | --- | --- | --- | --- | --- |
-| Whole oscillator, 150 ns, bias probes | slow_hot | code 0, VF 1.2 V | 0.167 | d1_sh_c0_vf1.2, d2_sh_c0_vf1.2 |
+| Whole oscillator, 100 and 150 ns, bias probes | slow_hot | code 0, VF 1.2 V | 0.167 | d1_sh_c0_vf1.2, d2_sh_c0_vf1.2 |
 | Whole oscillator, 150 ns, bias probes | slow_hot | code 7, VF 2.4 V | 0.065 | d1_sh_c7_vf2.4 |
-| Whole oscillator, no VF step | slow_hot | code 0, VF 1.8 V | 0.115 | d2_sh_c0_vf1.8 |
-| Whole oscillator, no VF step, no kick | slow_hot | code 0, VF 1.8 V | 0.115 | d3_sh_c0_vf1.8_nokick |
+| Whole oscillator, 100 ns, no VF step | slow_hot | code 0, VF 1.8 V | 0.115 | d2_sh_c0_vf1.8 |
+| Whole oscillator, 100 ns, no VF step, no kick | slow_hot | code 0, VF 1.8 V | 0.115 | d3_sh_c0_vf1.8_nokick |
 | Bias block alone, 1 uA step on VREF at 1 ns | slow_hot | | 0.143 | b0_sh |
 
-Without the kick the oscillation starts about 15 ns later, and the window error is unchanged to 0.0001%. The bias block alone reproduces the drift with a 1 uA current step on VREF from the held levels (benches in build/explore/bias/blk.sp and blkv.sp).
+Without the kick the oscillation starts 10 to 20 ns later, and the window error is unchanged to 0.0001%. The bias block alone reproduces the drift with a 1 uA current step on VREF from the held levels (benches in build/explore/bias/blk.sp and blkv.sp).
 
 ### Attempts
 
