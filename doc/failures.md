@@ -98,3 +98,10 @@ With EN high and no swing the OTA drives G up, and the clamp MCL (10u) that hold
 
 ## Output buffer over 1.5 V VCE at enable and through the overshoot
 Two causes remained after the four attempts above. The CML pair saw the outputs at VCC while its tail fell at enable, and the follower collectors swung by 0.6 V through R1 and R2 in phase with the emitter's trough, because the pair's base current is large at 2.5 GHz. A 2.0 kOhm follower load in place of 1.4 kOhm moved the followers by only 0.02 V for that reason (1.58 V at slow, code 0, VF = 1.8 V). Fix: the cascode Q5, Q6 with its bases 0.5 V below VCC and 460 Ohm loads, and CF1, CF2 across R1 and R2. With the landed amplitude loop, one tools/simdeck run each (build/explore/final, not kept) then read 1.49 V in the start-up bench at slow, on the peak detector QD1, QD2 at enable, and the NIC pair was the highest at slow_hot, 1.54 V for code 0 at VF = 1.2 V and after the step back in the step bench. No buffer device was above 1.46 V in those runs.
+
+## VREF drift in the measurement window
+The benches hold the bias block at the levels of the block alone, which has no load on VREF, while in the oscillator the bases of Q10A to Q10D in tune_ctrl draw 0.8 uA at VF = 1.8 V and 1.8 uA at VF = 1.2 V. The bandgap sees that load step at t = 0 and again while VF moves, and with a 5 pF Miller capacitor its loop crossed over at 1.7 MHz at slow_hot, so VREF took about 100 ns to recover from a 3 mV dip and read 0.167% off its settled level in the window (limit 0.1%). The core's start was not the cause: without the kick the window error was the same to 0.0001%. A 3 pF output capacitor only slowed the drift. Attempts, with the bias block alone under a 1 uA step and with the whole oscillator at slow_hot (build/explore/bias in the helper's work tree, not kept):
+1. CC 36, 30 and 26 um square with RZ 7.4 um: 0.056, 0.019 and 0.005% in the window, with the phase margin falling to 48 degrees at fast for 22 um.
+2. RZ 12 and 16 um with CC 30 um: 67 and 71 degrees at fast, but 16 um left a slower tail.
+3. CC 30 x 30 um (1.35 pF) with RZ 12 um: crossover 6.0 to 9.4 MHz, 66 to 77 degrees over ten corners (loop broken at the HBT bases, which leaves the cascodes' inner path, so a guide only; the step responses agree).
+Fix: the third. The tuning bench reads 0.0046% typical, 0.0071% slow, 0.0016% fast and 0.024% slow_hot, and the bandgap settles after the supply ramp in 44 to 77 ns in place of 129 to 307 ns. The settled VREF moved by at most 1 uV.
