@@ -4,6 +4,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tools jobs.tcl]
+set job_name blockcrossings
 set folder build/block_crossings
 set output doc/block_crossings.md
 set jobs 2
@@ -71,7 +73,7 @@ foreach block $chosen {
 
 # RUNS, AT MOST JOBS AT A TIME
 proc launch {} {
-    global queue running jobs crossings blocks folder started
+    global queue running jobs crossings blocks folder
     while {$running < $jobs && [llength $queue]} {
         set queue [lassign $queue item]
         lassign $item block label
@@ -83,33 +85,13 @@ proc launch {} {
         set command [list sh tools/simdeck \
             [dict get $point corner]:[dict get $point temperature]:[dict get $point supply]:[dict get $point passives] \
             benches/blocks/$bench.sp $run]
-        set pipe [open |[concat $command [list 2>@1]] r]
-        fconfigure $pipe -blocking 0
-        fileevent $pipe readable [list collect $item $pipe]
-        set ::text($item) ""
-        set started($item) [clock milliseconds]
-        incr running
+        job_start $item $command
     }
     if {$running == 0} {
         set ::finished 1
     }
 }
 
-proc collect {item pipe} {
-    global running started
-    append ::text($item) [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set ::status($item) [expr {[catch {close $pipe}] ? 1 : 0}]
-    set ::seconds($item) [expr {([clock milliseconds] - $started($item)) / 1000.0}]
-    incr running -1
-    puts "blockcrossings: [join $item { }] done in [format %.0f $::seconds($item)] s"
-    launch
-}
-
-set running 0
 file mkdir $folder
 launch
 if {$running} {

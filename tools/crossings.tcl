@@ -4,6 +4,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tools jobs.tcl]
+set job_name crossings
 set folder build/crossings
 set output doc/crossings.md
 set jobs 6
@@ -51,7 +53,7 @@ set queue [expr {[llength $only] ? $only : [dict keys $points]}]
 
 # RUNS, AT MOST JOBS AT A TIME
 proc launch {} {
-    global queue running jobs points folder started
+    global queue running jobs points folder
     while {$running < $jobs && [llength $queue]} {
         set queue [lassign $queue label]
         set point [dict get $points $label]
@@ -59,34 +61,14 @@ proc launch {} {
         set command [list env {POST=tclsh benches/post/crossing.tcl} sh tools/simdeck \
             [dict get $point corner]:[dict get $point temperature]:[dict get $point supply] \
             benches/crossing.sp $folder/$label code=[dict get $point code] vf=[dict get $point vf]]
-        set pipe [open |[concat $command [list 2>@1]] r]
-        fconfigure $pipe -blocking 0
-        fileevent $pipe readable [list collect $label $pipe]
-        set ::text($label) ""
-        set started($label) [clock milliseconds]
-        incr running
+        job_start $label $command
     }
     if {$running == 0} {
         set ::finished 1
     }
 }
 
-proc collect {label pipe} {
-    global running started
-    append ::text($label) [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set ::status($label) [expr {[catch {close $pipe}] ? 1 : 0}]
-    set ::seconds($label) [expr {([clock milliseconds] - $started($label)) / 1000.0}]
-    incr running -1
-    puts "crossings: $label done in [format %.0f $::seconds($label)] s"
-    launch
-}
-
 file mkdir $folder
-set running 0
 launch
 if {$running} {
     vwait finished

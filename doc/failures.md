@@ -85,7 +85,15 @@ With the drawn wiring (SHP and SHN 68 fF, EP and EM about 40 fF) the code-7 rang
 With the feed-forward shunt the agc bench (VF step from 1.6 to 2.0 V at code 4) rings at about 220 MHz of envelope: 71% at slow, 66% typical, 61% fast, 13% slow_hot (limit 25%, full sign-off run in the work tree at commit cc8abdb). The first landing's 2 kOhm RZ gave its loop a proportional path that is now too fast against the envelope. Attempts, one agc bench each at slow (build/explore/agcv, not kept): RZ 1 kOhm 45.6%; RZ 4 kOhm 89.9%; CG 4 pF 80.4%; fast attack off 56.0%; RZ 0.5 kOhm 35.5%; RZ 1 kOhm with the attack off 31.5%; RZ 0.24 kOhm with the attack off 23.4%, with the regulated swing up from 427 to 455 mV; CG 1 pF with RZ 0.24 kOhm 58.0%. A second round, one tools/simdeck run of the agc bench each on the extracted core (build/explore/agcr, not kept), showed that the ringing is the loop's proportional path: the first excursion is the dip of about 75 mV that the VF step itself causes, and the G node then overshoots before the integrator catches it. RZ 0.24 kOhm with CG 4 pF read 19.0% slow, 17.7% typical and 26.1% fast. RZ 0.24 kOhm with CG 6 pF read 10.8% slow, 8.7% typical, 16.9% fast and 1.6% slow_hot, and 10.3% slow and 17.7% fast under signoff sim, with the regulated swing unchanged (427 mV slow). Moving the attack pair's output to the feed-forward shunt gate did not help start-up and raised the fast swing to 403 mV. The 6 pF loop was withdrawn before landing. Without the proportional path the loop shunt releases too slowly after the full-band step from VF = 1.2 to 2.4 V, and at slow_hot the oscillation died within 2 ns of the step and took 35 ns to come back (step bench, one tools/simdeck run, build/explore/mcl, not kept). Status: open (agc_stability in signoff/pending). A loop that is fast to release and slow to pull, for example the proportional path through a diode, is the next candidate.
 
 ## Control range short of 0.9 at 85 C
-The block crossings (doc/block_crossings.md, commit 03ef47b) run tune_ctrl alone with the splitter load of the drawn core. At -40 C a spans -0.96 to +0.99, but at 85 C the low end reaches only -0.873 to -0.894 at every process, against the design's +-0.9. The translinear's VT ln((1 + a)/(1 - a)) term grows with temperature, so the same VF swing buys less a hot. The tuning range that this costs is held by the tuning_ratio row, which is met at ss, 85 C, 3.0 V (1.146). Status: listed in signoff/pending; no attempt made yet.
+The block crossings (doc/block_crossings.md, commit 03ef47b) run tune_ctrl alone with the splitter load of the drawn core. At -40 C a spans -0.96 to +0.99, but at 85 C the low end reaches only -0.873 to -0.894 at every process, against the design's +-0.9. The tuning range that this costs is held by the tuning_ratio row, which is met at slow_hot (1.147, sign-off run in the work tree at commit 1e046a4).
+
+A copy of the block with ammeters in every leg (tt, 3.0 V) split the loss of range in two. The diode legs follow VT ln((1 + ad)/(1 - ad)) plus 263 Ohm (Id1 + Id2) ad, where 263 Ohm is RD with the emitter resistance of one unit. At the ends the ohmic term is 55 to 61 mV, larger than the VT term, and it does not grow with temperature while VT grows by 54% from -40 to 85 C, which costs about 0.04 of a hot. The other 0.03 is in the V-to-I stage, where Q9 carries only 41 uA of its 192 uA tail at VF = 1.2 V.
+
+Attempts, each the figure of a at VF = 1.2 V from a DC copy of the block bench that reads it to 0.001, at ff with wcs passives, 85 C and 3.6 V (the worst crossing), with the gain bench at fast where a candidate got that far (work tree of a helper, build/explore/tune, not kept):
+1. RD in rsil (1 x 31 um) with one diode unit: -0.896.
+2. Eight diode units and sixteen Q9 and Q10 units, RD rsil 36 to 40 um: -0.902 to -0.916, but the gain deviation at fast rose from 14.7 to 18.7% (36 um) and 20.5% (38 um), because every change that widens the ends of a steepens it in the middle of VF.
+3. The same with MT10 29 um: -0.914, with the middle of a steeper still. Larger Q9 and Q10 tails (1.3 times) reached -0.899 but cost 140 uA against 0.5 mW of power margin, and resistors scaled by 4/3 lost the high end (0.865).
+Status: open (block_crossings_tune_ctrl in signoff/pending), with the landed circuit kept. The same runs showed that the kit draws HBT mismatch as one area factor per instance whatever its Nx, so only separate units average. With eight diode units and sixteen V-to-I units the sigma of a at VF = 1.9 V falls from 0.059 to 0.032 (100 samples each), which is the way to more margin on gain_deviation_mc if it is ever needed.
 
 ## Block bench of tune_ctrl loaded it with one splitter unit a side
 benches/blocks/tune_ctrl_dc.sp drove one Nx = 1 device a splitter at the full 2.8 mA, while the drawn core has four. The load ran at four times the diodes' current density, so a read -0.71 to +0.83 at typical and the bench failed to converge at four crossings during the supply ramp. Fix: four units a splitter in the bench, and at most 5 ns steps through the ramp. a then reads -0.92 to +0.97 at typical.
