@@ -113,3 +113,12 @@ The benches hold the bias block at the levels of the block alone, which has no l
 2. RZ 12 and 16 um with CC 30 um: 67 and 71 degrees at fast, but 16 um left a slower tail.
 3. CC 30 x 30 um (1.35 pF) with RZ 12 um: crossover 6.0 to 9.4 MHz, 66 to 77 degrees over ten corners (loop broken at the HBT bases, which leaves the cascodes' inner path, so a guide only; the step responses agree).
 Fix: the third. The tuning bench reads 0.0046% typical, 0.0071% slow, 0.0016% fast and 0.024% slow_hot, and the bandgap settles after the supply ramp in 44 to 77 ns in place of 129 to 307 ns. The settled VREF moved by at most 1 uV.
+
+## Gain deviation under mismatch follows VREF
+`make mc` with 30 samples (doc/mismatch.md, commit 1d8bb82) met the gain row in 29 samples and missed it in sample 27 (26.4%). Across the samples the deviation correlates with the distance of VREF from nominal (0.77). The six samples with VREF over 3% off read 15.6% on average and 26.4% at worst, the fourteen within 1% read 8.1% and 11.1%. Ic9 - Ic10 follows VF - VREF, so a VREF offset moves a(VF) along VF and one end of the bathtub into the compressed part of a. The bias block alone under 30 samples (bias_dc block bench, a scratch signoff configuration in a helper work tree, not kept) gives VREF a sigma of 36 mV (2.0%). The kit draws HBT mismatch as one area factor per instance, so the 8:1 Brokaw pair as two instances carries 14% of area error, which is about 3.7 mV of delta Vbe and 30 mV of VREF.
+Attempts:
+1. Q1 and Q2 as 8 and 1 separate units: sigma 34 mV.
+2. 16 and 2 units: 27 mV.
+3. 32 and 4 units: 17 mV, the rest from the PMOS mirror MP1, MP2. R1 and R2 twice as wide changed nothing. The nominal VREF fell to about 1.73 V with unit devices, so RA and RB would need a new ratio, and the 34 extra HBTs slow every oscillator bench.
+4. In tune_ctrl, D1 and D2 as eight units and Q9, Q10 as sixteen, with RD 1.75 um for the lower emitter resistance: sigma of a halves in the block alone, but the nominal gain deviation rose to 7.0% typical and 15.9% fast (from 6.3% and 14.7%), one tools/simdeck run each (not kept).
+Status: not changed. The locked eight-sample row is met (15.2% worst), and the 30-sample miss is listed in signoff/pending. A bandgap pair of many units with a retuned RA, RB is the next step, with the cost in simulation time measured first.
