@@ -115,7 +115,7 @@ The benches hold the bias block at the levels of the block alone, which has no l
 Fix: the third. The tuning bench reads 0.0046% typical, 0.0071% slow, 0.0016% fast and 0.024% slow_hot, and the bandgap settles after the supply ramp in 44 to 77 ns in place of 129 to 307 ns. The settled VREF moved by at most 1 uV.
 
 ## Gain deviation under mismatch follows VREF
-`make mc` with 30 samples (doc/mismatch.md, commit 1d8bb82) met the gain row in 29 samples and missed it in sample 27 (26.4%). Across the samples the deviation correlates with the distance of VREF from nominal (0.77). The six samples with VREF over 3% off read 15.6% on average and 26.4% at worst, the fourteen within 1% read 8.1% and 11.1%. Ic9 - Ic10 follows VF - VREF, so a VREF offset moves a(VF) along VF and one end of the bathtub into the compressed part of a. The bias block alone under 30 samples (bias_dc block bench, a scratch signoff configuration in a helper work tree, not kept) gives VREF a sigma of 36 mV (2.0%). The kit draws HBT mismatch as one area factor per instance, so the 8:1 Brokaw pair as two instances carries 14% of area error, which is about 3.7 mV of delta Vbe and 30 mV of VREF.
+`make mc` with 30 samples (doc/mismatch.md, commit 1d8bb82) met the gain row in 29 samples and missed it in sample 27 (26.4%). Across the samples the deviation correlates with the distance of VREF from nominal (0.77). The six samples with VREF over 3% off read 15.6% on average and 26.4% at worst, the fourteen within 1% read 8.1% and 11.1%. Ic9 - Ic10 follows VF - VREF, so a VREF offset moves a(VF) along VF and one end of the bathtub into the compressed part of a. The bias block alone under 30 samples (bias_dc block bench, a scratch signoff configuration in a second work tree, not kept) gives VREF a sigma of 36 mV (2.0%). The kit draws HBT mismatch as one area factor per instance, so the 8:1 Brokaw pair as two instances carries 14% of area error, which is about 3.7 mV of delta Vbe and 30 mV of VREF.
 Attempts:
 1. Q1 and Q2 as 8 and 1 separate units: sigma 34 mV.
 2. 16 and 2 units: 27 mV.
