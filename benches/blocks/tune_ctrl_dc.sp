@@ -35,8 +35,9 @@ XS4A coln2 vcn tail2 0 npn13G2 Nx=1
 XS4B coln2 vcn tail2 0 npn13G2 Nx=1
 XS4C coln2 vcn tail2 0 npn13G2 Nx=1
 XS4D coln2 vcn tail2 0 npn13G2 Nx=1
-It1 tail1 0 PWL(0 0 1u 0 2u 2.8m)
-It2 tail2 0 PWL(0 0 1u 0 2u 2.8m)
+* tails start after the supply ramp; starting both at 1 us stopped the run at ss, 85 C, 3.6 V
+It1 tail1 0 PWL(0 0 1.2u 0 2u 2.8m)
+It2 tail2 0 PWL(0 0 1.2u 0 2u 2.8m)
 Vp1 col colp1 0
 Vp2 col colp2 0
 Vn1 col coln1 0
