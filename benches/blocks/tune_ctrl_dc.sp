@@ -35,8 +35,10 @@ XS4A coln2 vcn tail2 0 npn13G2 Nx=1
 XS4B coln2 vcn tail2 0 npn13G2 Nx=1
 XS4C coln2 vcn tail2 0 npn13G2 Nx=1
 XS4D coln2 vcn tail2 0 npn13G2 Nx=1
-It1 tail1 0 PWL(0 0 1u 0 2u 2.8m)
-It2 tail2 0 PWL(0 0 1u 0 2u 2.8m)
+* tails ramp from inside the supply ramp, because a corner of both PWLs at 1 us stopped
+* some runs hot on the load HBTs
+It1 tail1 0 PWL(0 0 0.5u 0 2u 2.8m)
+It2 tail2 0 PWL(0 0 0.5u 0 2u 2.8m)
 Vp1 col colp1 0
 Vp2 col colp2 0
 Vn1 col coln1 0
@@ -45,8 +47,8 @@ Vn2 col coln2 0
 .control
 save v(vf) v(vref) v(vcc) v(vcp) v(vcn) v(x1.k9) v(x1.e9) v(x1.k10) v(x1.e10) v(x1.u1) v(x1.u2)
 + i(Vp1) i(Vp2) i(Vn1) i(Vn2) i(Vmeas)
-* 2 ns steps at most, because longer ones failed on the load HBTs where the tails start, at
-* some crossings
+* 2 ns steps at most, because longer ones failed on the load HBTs during the ramps at some
+* crossings
 tran 20n 27u 0 2n uic
 
 * GAIN FACTOR
