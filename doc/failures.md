@@ -122,3 +122,6 @@ Attempts:
 3. 32 and 4 units: 17 mV, the rest from the PMOS mirror MP1, MP2. R1 and R2 twice as wide changed nothing. The nominal VREF fell to about 1.73 V with unit devices, so RA and RB would need a new ratio, and the 34 extra HBTs slow every oscillator bench.
 4. In tune_ctrl, D1 and D2 as eight units and Q9, Q10 as sixteen, with RD 1.75 um for the lower emitter resistance: sigma of a halves in the block alone, but the nominal gain deviation rose to 7.0% typical and 15.9% fast (from 6.3% and 14.7%), one tools/simdeck run each (not kept).
 Status: not changed. The locked eight-sample row is met (15.2% worst), and the 30-sample miss is listed in signoff/pending. A bandgap pair of many units with a retuned RA, RB is the next step, with the cost in simulation time measured first.
+
+## tune_ctrl block bench stopped at one crossing
+The block crossings of this session stopped the tune_ctrl bench at ff with wcs passives, 85 C, 3.6 V with "timestep too small" on a load HBT at 1.0026 us, where the supply ramp ends and the splitter tails start. Tails started at 1.2 us moved the failure to 1.2025 us at another crossing, and 2 ns steps alone moved it to a third. Fix: the tails ramp from 0.5 us, inside the supply ramp, with 2 ns steps at most, so no two PWL corners meet. All 100 block crossings then finished (doc/block_crossings.md), and a at the three crossings tried matches the earlier runs to the fourth digit.
