@@ -82,7 +82,48 @@ The codes bench at typical read 67.7 mW (signoff sim at commit 37adce8). Fix: th
 With the drawn wiring (SHP and SHN 68 fF, EP and EM about 40 fF) the code-7 range at slow_hot fell to 1.145 (signoff sim of the tuning bench at commit 37adce8). Fix: C1 from 0.55 to 0.57 pF.
 
 ## Amplitude loop rings after a VF step
-With the feed-forward shunt the agc bench (VF step from 1.6 to 2.0 V at code 4) rings at about 220 MHz of envelope: 71% at slow, 66% typical, 61% fast, 13% slow_hot (limit 25%, full sign-off run in the work tree at commit cc8abdb). The first landing's 2 kOhm RZ gave its loop a proportional path that is now too fast against the envelope. Attempts, one agc bench each at slow (build/explore/agcv, not kept): RZ 1 kOhm 45.6%; RZ 4 kOhm 89.9%; CG 4 pF 80.4%; fast attack off 56.0%; RZ 0.5 kOhm 35.5%; RZ 1 kOhm with the attack off 31.5%; RZ 0.24 kOhm with the attack off 23.4%, with the regulated swing up from 427 to 455 mV; CG 1 pF with RZ 0.24 kOhm 58.0%. A second round, one tools/simdeck run of the agc bench each on the extracted core (build/explore/agcr, not kept), showed that the ringing is the loop's proportional path: the first excursion is the dip of about 75 mV that the VF step itself causes, and the G node then overshoots before the integrator catches it. RZ 0.24 kOhm with CG 4 pF read 19.0% slow, 17.7% typical and 26.1% fast. RZ 0.24 kOhm with CG 6 pF read 10.8% slow, 8.7% typical, 16.9% fast and 1.6% slow_hot, and 10.3% slow and 17.7% fast under signoff sim, with the regulated swing unchanged (427 mV slow). Moving the attack pair's output to the feed-forward shunt gate did not help start-up and raised the fast swing to 403 mV. The 6 pF loop was withdrawn before landing. Without the proportional path the loop shunt releases too slowly after the full-band step from VF = 1.2 to 2.4 V, and at slow_hot the oscillation died within 2 ns of the step and took 35 ns to come back (step bench, one tools/simdeck run, build/explore/mcl, not kept). Status: open (agc_stability in signoff/pending). A loop that is fast to release and slow to pull, for example the proportional path through a diode, is the next candidate.
+With the feed-forward shunt the agc bench (VF step from 1.6 to 2.0 V at code 4) rings at about 220 MHz of envelope: 71% at slow, 66% typical, 61% fast, 13% slow_hot (limit 25%, full sign-off run in the work tree at commit cc8abdb). The first landing's 2 kOhm RZ gave its loop a proportional path that is now too fast against the envelope. Attempts, one agc bench each at slow (build/explore/agcv, not kept): RZ 1 kOhm 45.6%; RZ 4 kOhm 89.9%; CG 4 pF 80.4%; fast attack off 56.0%; RZ 0.5 kOhm 35.5%; RZ 1 kOhm with the attack off 31.5%; RZ 0.24 kOhm with the attack off 23.4%, with the regulated swing up from 427 to 455 mV; CG 1 pF with RZ 0.24 kOhm 58.0%. A second round, one tools/simdeck run of the agc bench each on the extracted core (build/explore/agcr, not kept), showed that the ringing is the loop's proportional path: the first excursion is the dip of about 75 mV that the VF step itself causes, and the G node then overshoots before the integrator catches it. RZ 0.24 kOhm with CG 4 pF read 19.0% slow, 17.7% typical and 26.1% fast. RZ 0.24 kOhm with CG 6 pF read 10.8% slow, 8.7% typical, 16.9% fast and 1.6% slow_hot, and 10.3% slow and 17.7% fast under signoff sim, with the regulated swing unchanged (427 mV slow). Moving the attack pair's output to the feed-forward shunt gate did not help start-up and raised the fast swing to 403 mV. The 6 pF loop was withdrawn before landing. Without the proportional path the loop shunt releases too slowly after the full-band step from VF = 1.2 to 2.4 V, and at slow_hot the oscillation died within 2 ns of the step and took 35 ns to come back (step bench, one tools/simdeck run, build/explore/mcl, not kept). A loop that is fast to release and slow to pull was the next candidate.
+
+A third round kept the slow small-signal loop and gave the shunt gate two large-signal paths of its own, a release below the set point and the attack above it, each tripped by a comparator so that the dip of an in-band step does not reach them. Attempts, one tools/simdeck run per point in build/explore (not kept), mostly the agc bench at typical and fast and the step bench at slow_hot:
+1. RZ 0.24 kOhm and CG 6 pF alone (slow6): 4.4% at slow, but the oscillation died after the full-band step at slow_hot (0.9 mV 30 ns after it).
+2. The same with a comparator on copies of the OTA mirrors that tied G to GON through an NMOS follower (rel1): 3.9% at slow, step 13.8 mV. The detector tripped 8 ns late, and GON is too low a level, because at slow_hot, code 4, VF = 2.4 V the tank regrows only with G about 0.1 V above GON.
+3. A release pair QB1, QB2 comparing PK with PRL, 0.1 V under PR through RL, on 50 uA taken from the attack tail, mirrored 1:4 into G, with RG (2 kOhm) between G and the integrator (rb): step 390 mV, but 16.0% slow, 28.9% typical and 38.5% fast, because the degenerated pair already conducted inside the dip. With MCL on G the operating point wound G1 up to 2.55 V.
+4. MCL on G1, the release limited to GON by a replica cascode, threshold 0.12 V, no degeneration (rb2): 6.5% slow, 18.6% typical, 37.4% fast, step 281 mV.
+5. The attack pair's output moved from C1N to G through a mirror chain (rb3): 48.6% typical and 75.9% fast, because the attack's standing current became a proportional path.
+6. A current threshold after each comparator (MXT, MYT) and one-way devices onto G (rb4): 0.02% slow, 0.03% typical, 40.4% fast, step 328 mV.
+7. A 2 kOhm, 0.15 pF filter on PK for the comparators (rb5): 39.9% fast. A current probe then showed QA1 carrying 40 uA of the 134 uA attack tail at slow_hot, 100 mV under its threshold, where a DC run of the pair alone gives 5 uA. QA2 was saturated, because MAD (10u) left AD only 0.02 V above EA. The landed loop has the same fault, and its QA1 current into C1N is part of its set point.
+8. MAD 40u (rb6): 0.02% typical, 5.9% fast, 1.2% slow_hot, but the step fell to 97 mV, because the release passed a PMOS diode that left it no headroom at 3.0 V.
+9. The release through the NMOS follower MRF on G (rb7): step 394 mV at slow_hot, but QA1 reached 1.58 V VCE in the start-up bench while EN was low, with AC one threshold under VCC.
+10. X held at most one threshold over CT by MXC, and a 2.5 uA bleed MACB on AC (rb8): 0.02% slow, 0.02% typical, 5.9% fast, step 387 mV at slow_hot and 405 mV at fast, start-up 8.1 ns and 1.46 V.
+11. A class-AB follower for GF, so that MSF turns on as fast as it lets go (rb9): step 138 mV and 1.68 V at slow_hot.
+12. A second clamp on G1, 70u, switched on by X (rb10): step 17 mV, because it held G1 under the level that VF = 2.4 V needs.
+13. The set point lowered with MPO at 7.5u and 6.5u (rb11, rb13): 1.624 and 1.614 V at code 0, VF = 1.2 V, slow_hot, against 1.632 V, 15.0% fast at 6.5u and step 275 mV at 7.5u.
+14. The attack returned to C1N with its degeneration and MAD 10u (rb12): 18.5% fast and 1.739 V at code 0, VF = 1.2 V, slow_hot.
+15. The attack chain at 0.45 um length with a 1:4 output and MYT 25u (rb14): 3.1% fast, step 378 mV and 1.64 V at slow_hot, 1.567 V at code 0, VF = 1.2 V, slow_hot, start-up 8.5 ns and 1.46 V.
+16. MACB switched by ENSB in place of a standing bleed, and MYD 20u (rb16, and signoff sim in build/explore/final_a before it was rerun): QA1 at 1.78 V in the start-up bench as EN fell, because AC floats up in the operating point.
+17. The fifteenth under signoff sim (build/explore/final_a and final_b, not kept): agc 0.02, 0.02, 3.1 and 0.9% (typical, slow, fast, slow_hot), step 379 to 451 mV, power 65.62 mW, but tuning_ratio fell to 1.1345 at slow_hot. Without QA1's accidental current in C1N the swing at code 7 rose to 496 and 435 mV at VF = 1.2 and 2.4 V, against 372 and 347 mV in the landed loop (1.1469), and the VIC's range shrinks with swing.
+18. MPO 7.5u (rbP1): 1.1374, step 280 mV, agc 9.9% fast.
+19. QB1's collector on C1N, so the release pair's 50 uA lowers the set point while it idles (rbC1): 1.1477 with 373 mV at code 7, step 372 mV, but 27.3% fast at 329 mV.
+20. The same with a 35 uA release tail (rbC2): 1.1448 and 19.8% fast, but step 286 mV. With MBO 1:2 and MXT 20 uA (rbC4): step 409 mV, 19.8% fast.
+21. rbC4 under signoff sim (build/explore/final_c, not kept): tuning_ratio 1.1448, but 61.6% at slow_hot. The lower set point lets the in-band dip reach 145 mV there, the release trips and the envelope overshoots to 549 mV.
+22. RL 5.6 um, so the release trips 0.16 V under PR (rbC5): 23.7% slow_hot, 19.8% fast, 11.3% typical, but step 39 mV at slow_hot.
+23. MPO 9.5u with QB1 on C1N (rbC6): tuning_ratio 1.1423 (two tools/simdeck runs at code 7, slow_hot), step 415 mV, but still 58.0% at slow_hot with 422 mV of swing. Near its threshold the undegenerated release pair moves its current between C1N and BD, which adds its own gain to the integrator, so the set point alone does not cure the ringing.
+
+Neither of the last two candidates was landed, and the landed loop stays that of commit cc8abdb (RZ 1.9 kOhm, CG 2 pF). The twentieth (rbC4) has RZ 0.24 kOhm and CG 6 pF, with RG (2 kOhm) separating the gate G from the integrator node G1, so the two comparators move G at once without charging CG. Its release trips when PK falls about 0.13 V under PR and drives G through MRF to about 0.15 V over GON at slow_hot, the level that VF = 2.4 V needs there. Its attack trips about 80 mV over PR and pulls G down by up to 0.5 V. MAD is 40u, so QA2 no longer saturates, and QB1 returns the release pair's 35 uA to C1N to set the swing where QA1's current used to. Its sign-off figures (signoff sim, build/explore/final_c, not kept) are below, beside those of the fifteenth (final_a and final_b).
+
+| Row | Limit | typ | slow | fast | slow_hot | fifteenth, worst |
+|---|---|---|---|---|---|---|
+| agc_stability (%) | 25 | 12.0 | 3.5 | 19.8 | 61.6 | 3.1 fast |
+| step_swing (mV) | 300 | 378 | 394 | 349 | 409 | 379 slow_hot |
+| step_vce (V) | 1.5 | 1.33 | 1.38 | 1.23 | 1.61 | 1.64 slow_hot |
+| vce_max (V) | 1.5 | 1.35 | 1.42 | 1.25 | 1.56 | 1.57 slow_hot |
+| swing, least (mV) | 300 | 355 | 382 | 337 | 375 | 398 fast |
+| tuning_ratio | 1.14 | 1.183 | 1.160 | 1.197 | 1.145 | 1.1345 slow_hot |
+| power (mW) | 66 | 65.67 | | | | 65.62 |
+
+Neither version could land. The fifteenth meets agc_stability with margin but loses tuning_ratio at slow_hot, and the twentieth keeps tuning_ratio but rings at slow_hot. Both come from the regulated swing, which the landed loop set partly through QA2's saturation, hot and at 3.0 V most of all. The next step is a set point that falls at slow_hot only, or a release threshold that follows the set point, and then a check of both rows together. The attack chain and QB1's return to C1N add about 0.17 mW at typical, which should be won back before landing (MACB's bleed is mirrored four times).
+
+Status: open (agc_stability, vce_max and step_vce in signoff/pending, with the landed loop's figures). The landed loop keeps the saturated QA2 of attempt 7.
 
 ## Control range short of 0.9 at 85 C
 The block crossings (doc/block_crossings.md, commit 03ef47b) run tune_ctrl alone with the splitter load of the drawn core. At -40 C a spans -0.96 to +0.99, but at 85 C the low end reaches only -0.873 to -0.894 at every process, against the design's +-0.9. The tuning range that this costs is held by the tuning_ratio row, which is met at slow_hot (1.147, sign-off run in the work tree at commit 1e046a4).
@@ -102,7 +143,9 @@ benches/blocks/tune_ctrl_dc.sp drove one Nx = 1 device a splitter at the full 2.
 The first noise bench took the noise factor and the signal power on the tank's own loss but put the loaded Q into Leeson's form, which counts the load twice and read -92.2 dBc/Hz at typical (commit 426be9c). Fix: the tank's own Q beside them, which gives the same figure as taking all three on the loaded loss, -105.0 dBc/Hz (doc/noise.md).
 
 ## Loop gate 0.4 V above its reset level with the tank quiet
-With EN high and no swing the OTA drives G up, and the clamp MCL (10u) that holds G at the replica level GON needs 0.4 V more gate drive to sink the OTA's full output. Every steady-state bench starts that way from its operating point, so the loop shunt comes about 12 ns late and the start-up overshoot reached 714 to 825 mV, with 1.64 to 1.65 V VCE at slow and slow_hot (one tools/simdeck run each at code 0, VF = 1.8 V at slow, fast and slow_hot, build/explore/gon, not kept). MCL 80u held G within 0.1 V of GON and cut the overshoot to 572 to 668 mV, but then the shunt conducted on the swing's peaks where the loop wants it off, and code 7 at VF = 2.4 V fell to 249 mV at slow_hot (tuning bench, .ci/run of commit 7f4662f). MCL 22u gave 324 mV there and still 1.65 V VCE at code 0, VF = 1.2 V (one tools/simdeck run each). MCL stays 10u. Status: open (vce_max in signoff/pending). The clamp needs a reference that follows the swing, or the overshoot another limiter.
+With EN high and no swing the OTA drives G up, and the clamp MCL (10u) that holds G at the replica level GON needs 0.4 V more gate drive to sink the OTA's full output. Every steady-state bench starts that way from its operating point, so the loop shunt comes about 12 ns late and the start-up overshoot reached 714 to 825 mV, with 1.64 to 1.65 V VCE at slow and slow_hot (one tools/simdeck run each at code 0, VF = 1.8 V at slow, fast and slow_hot, build/explore/gon, not kept). MCL 80u held G within 0.1 V of GON and cut the overshoot to 572 to 668 mV, but then the shunt conducted on the swing's peaks where the loop wants it off, and code 7 at VF = 2.4 V fell to 249 mV at slow_hot (tuning bench, .ci/run of commit 7f4662f). MCL 22u gave 324 mV there and still 1.65 V VCE at code 0, VF = 1.2 V (one tools/simdeck run each). MCL stays 10u. The clamp needs a reference that follows the swing, or the overshoot another limiter.
+
+The candidate loops of the entry above (release and attack onto G through RG, MCL on G1) leave this as it was. The operating point still holds G1 about 0.48 V over GON, and at code 0, VF = 1.2 V, slow_hot the envelope grows from 30 to 750 mV within 1.5 ns, before any comparator can act, because the shunt starts that far from its working level of about 1.25 V. One tools/simdeck run at that point (build/explore, not kept) read 1.543 V for the landed loop, 1.632 V with the first attack chain onto G (attempt 10 above), 1.739 V with the attack through C1N (attempt 14) and 1.567 V with the faster chain (attempt 15). A second clamp on G1, switched on by the release, held G1 under the level that VF = 2.4 V needs and stopped the restart after the full-band step (attempt 12). The tuning bench under signoff sim read 1.56 V at slow_hot with the twentieth. Status: open (vce_max in signoff/pending). The quiet level of G would have to follow VF, because the working level moves from about 1.25 V at VF = 1.2 V to 1.75 V at VF = 2.4 V at slow_hot, which is close to GF at both ends.
 
 ## Output buffer over 1.5 V VCE at enable and through the overshoot
 Two causes remained after the four attempts above. The CML pair saw the outputs at VCC while its tail fell at enable, and the follower collectors swung by 0.6 V through R1 and R2 in phase with the emitter's trough, because the pair's base current is large at 2.5 GHz. A 2.0 kOhm follower load in place of 1.4 kOhm moved the followers by only 0.02 V for that reason (1.58 V at slow, code 0, VF = 1.8 V). Fix: the cascode Q5, Q6 with its bases 0.5 V below VCC and 460 Ohm loads, and CF1, CF2 across R1 and R2. With the landed amplitude loop, one tools/simdeck run each (build/explore/final, not kept) then read 1.49 V in the start-up bench at slow, on the peak detector QD1, QD2 at enable, and the NIC pair was the highest at slow_hot, 1.54 V for code 0 at VF = 1.2 V and after the step back in the step bench. No buffer device was above 1.46 V in those runs.
