@@ -21,8 +21,10 @@ XS1 colp1 vcp tail1 0 npn13G2 Nx=1
 XS2 coln1 vcn tail1 0 npn13G2 Nx=1
 XS3 colp2 vcp tail2 0 npn13G2 Nx=1
 XS4 coln2 vcn tail2 0 npn13G2 Nx=1
-It1 tail1 0 PWL(0 0 1u 0 2u 2.8m)
-It2 tail2 0 PWL(0 0 1u 0 2u 2.8m)
+* tails ramp from inside the supply ramp, because a corner of both PWLs at 1 us stopped
+* some runs on the load HBTs
+It1 tail1 0 PWL(0 0 0.5u 0 2u 2.8m)
+It2 tail2 0 PWL(0 0 0.5u 0 2u 2.8m)
 Vp1 col colp1 0
 Vp2 col colp2 0
 Vn1 col coln1 0
@@ -30,7 +32,8 @@ Vn2 col coln2 0
 
 .control
 save v(vf) i(Vp1) i(Vp2) i(Vn1) i(Vn2)
-tran 20n 27.2u uic
+* 2 ns steps at most, as in the block bench
+tran 20n 27.2u 0 2n uic
 let ip = i(Vp1) + i(Vp2)
 let in = i(Vn1) + i(Vn2)
 let a = (ip - in) / (ip + in)
