@@ -104,21 +104,20 @@ with no result yet says so.
      - Every steady-state bench starts from a kick with the loop idle, and tuning.vce_max_v
        is taken over the whole transient at both VF ends and every corner. A diode clamp
        holds the overshoot near 1.0 V differential.
-     - The case holds: tuning bench vce_max 1.58 to 1.73 V in the CI run of commit 2122dea, missed (listed). The agc
-       bench does not report VCE yet.
+     - The case holds in part: vce_max 1.21 to 1.37 V at typical, slow and fast, and 1.543 V at slow_hot at code 0, VF = 1.2 V, in the full sign-off run in the work tree at commit c5d66b3, missed at slow_hot (listed). The step bench reports VCE over its whole run (step_vce).
    * - A3
      - A bandgap that never starts passes a row that measures settling to its own final value.
      - serious
      - refstart measures settling to the designed 1.80 V from a discharged circuit, with a
        10 ns and a 2 us VCC ramp, and fails the run when VREF never gets there.
-     - refstart bench (ref_startup): 129 to 211 ns after the ramp in the CI run of commit 2122dea, met.
+     - refstart bench (ref_startup): 44.0 to 76.6 ns after the ramp at the four corners in the full sign-off run in the work tree at commit c5d66b3, met.
    * - B1
      - The NIC does not cover the loss hot: at ss, 85 C, 3.0 V, code 7 at VF = 2.4 V does not
        start.
      - serious
      - NIC tails 4.5 mA and R1 60 Ohm. The bias is now buffered (see failures), so the tails
        run at their design current. slow_hot is a corner of the lock.
-     - tuning bench at slow_hot (swing, every code-0 and code-7 point): swing at least 346 mV and every point regulated at slow_hot, in the sign-off run in the work tree at commit cc8abdb, met.
+     - tuning bench at slow_hot: every code-0 and code-7 point oscillates, least swing 346.0 mV, in the full sign-off run in the work tree at commit c5d66b3, met.
        benches/blocks/core_tuning_ac.sp prints the net conductance of the core with the tank
        against a; at typical, code 4 it is -9.3 mS at VF = 1.2 V and -4.3 mS at 2.4 V.
    * - B2
@@ -129,8 +128,7 @@ with no result yet says so.
        never rises above it, a fast attack pair acts above 0.55 V, and the PI capacitor
        returns to the centre tap. R_CT is rppd like the NIC base bias, so B - T holds.
        The buffer switches on with the fast enable edge, ahead of the core.
-     - startup bench (startup, vce_max_startup) and tuning bench (vce_max) at every
-       corner: startup 9.9 ns at slow, met; vce_max_startup 1.62 V at slow and vce_max 1.54 V at slow_hot, in the sign-off run in the work tree at commit cc8abdb, missed (listed).
+     - startup bench (startup, vce_max_startup) and tuning bench (vce_max) at every corner: startup 9.95 ns and 1.492 V at slow, met; vce_max 1.543 V at slow_hot, missed (listed), in the full sign-off run in the work tree at commit c5d66b3.
    * - B3
      - A shunt fed forward as (1 - a)/2 with a PTAT law adds loss at the weakest point.
      - serious
@@ -138,7 +136,7 @@ with no result yet says so.
        (RA against RFA, RFB), and is set so that MSF is off at VF = 2.4 V at every corner;
        the loop shunt covers the rest. No TRIM term was needed: code 0 and code 7 differ by
        about 0.05 V of loop gate, inside the loop's range.
-     - tuning bench swing at slow_hot and fast: least swing 346 mV at slow_hot and 328 mV at fast, in the sign-off run in the work tree at commit cc8abdb, met.
+     - tuning bench swing: least 327.7 mV at fast and 346.0 mV at slow_hot, in the full sign-off run in the work tree at commit c5d66b3, met.
    * - B4
      - The shunt's channel capacitance near threshold enters the tuning law and the phase
        noise.
@@ -146,35 +144,35 @@ with no result yet says so.
      - Partly fixed. The loop shunt MSL is half the old width and its gate is clamped at its
        turn-on level, so it never goes far below threshold; the feed-forward shunt MSF does
        pass through threshold near VF = 2.4 V. The tuning ratio and gain rows hold with it.
-     - tuning and gain benches at every corner: tuning ratio 1.146 at slow_hot and 1.200 at fast, gain deviation 5.1 to 14.8% over the four corners, in the sign-off run in the work tree at commit cc8abdb, met. The noise bench is not built.
+     - tuning and gain benches at every corner: tuning ratio 1.147 at slow_hot to 1.200 at fast, gain deviation 5.15 to 14.69%, in the full sign-off run in the work tree at commit c5d66b3, met. The noise bench reads -102.7 to -106.8 dBc/Hz at 1 MHz (an estimate) in the same run.
    * - B5
      - A full-band VF step stops the oscillation.
      - serious
      - The feed-forward shunt moves with VF, so the loop only trims after a step.
-     - step bench (step_swing, step_vce), project rows of signoff/boxwood.toml: swing 30 ns after each step 329 to 425 mV at the four corners, met; VCE 1.56 V at slow and 1.54 V at slow_hot from the start-up overshoot, in the sign-off run in the work tree at commit cc8abdb, missed (listed).
+     - step bench (step_swing, step_vce), project rows of signoff/boxwood.toml: least swing 20 to 30 ns after the steps 328.8 to 425.0 mV, met; VCE 1.539 V at slow_hot, missed (listed), in the full sign-off run in the work tree at commit c5d66b3.
    * - B6
      - The gain bathtub comes from the splitters' small-signal split.
      - serious
      - Splitters and Q5, Q6 of four Nx=1 units each, RD for the small-signal split, and an
        expansion of a in tune_ctrl (a quarter of Q10 feeds VX through MCX).
-     - gain bench at every corner and under 8 mismatch samples: 6.7% typical, 5.9% slow, 14.8% fast, 5.1% slow_hot, met; 4.5 to 20.8% over 8 samples, one missed (listed), in the sign-off run in the work tree at commit cc8abdb.
+     - gain bench at every corner and under 8 mismatch samples: 6.34% typical, 5.60% slow, 14.69% fast, 5.15% slow_hot, and 6.0 to 15.2% over the samples, in the full sign-off run in the work tree at commit c5d66b3, met. make mc with 30 samples (commit 1d8bb82) missed in one sample (26.4%), which follows the bandgap's VREF offset (listed).
    * - B7
      - Drawing the core costs range that the margins do not have.
      - serious
      - The core is drawn and every oscillator bench simulates it extracted. The wiring is 2 to
        8 times the old estimates (doc/vco_core_layout.md); C1 was raised from 0.55 to
        0.57 pF to hold the range at slow_hot.
-     - tuning bench on the extracted core: 1.146 at slow_hot and 1.200 at fast in the sign-off run in the work tree at commit cc8abdb (the typical and slow runs timed out there). The schematic margin of 1.17 was not kept,
+     - tuning bench on the extracted core: 1.179 typical, 1.154 slow, 1.200 fast, 1.147 slow_hot in the full sign-off run in the work tree at commit c5d66b3, met. The schematic margin of 1.17 was not kept,
        because the benches no longer run the core as a schematic.
    * - B8
      - Benches measure before VREF settles.
      - moderate
      - The bandgap starts from the settled levels of its own process, temperature and supply
        (make bandgap-levels), and every steady-state bench prints VREF in its window.
-     - vref_settled, a project row on the tuning bench: 0.029% at fast, 0.167% at slow_hot in the sign-off run in the work tree at commit cc8abdb, missed at slow_hot (listed).
+     - vref_settled, a project row on the tuning bench: 0.0046% typical, 0.0071% slow, 0.0016% fast, 0.024% slow_hot in the full sign-off run in the work tree at commit c5d66b3, met.
    * - B9
      - The trim procedure's parameters are stale and it accepts a part it cannot centre.
      - moderate
      - tools/trim.params is written by make trim-params from the circuit, and trim.tcl exits
        1 when no code covers the band.
-     - tests/test_trim.tcl (FMEAS = 2.2e9 at CODE = 0 now fails); trim bench rows: highest fmin 2323.9 MHz and lowest fmax 2697.6 MHz over three processes and three supplies, in the sign-off run in the work tree at commit cc8abdb, met.
+     - tests/test_trim.tcl (FMEAS = 2.2e9 at CODE = 0 now fails); trim bench rows: highest fmin 2325.3 MHz and lowest fmax 2700.0 MHz over three processes and three supplies, in the full sign-off run in the work tree at commit c5d66b3, met.

@@ -35,35 +35,39 @@ boxwood-tune is a 2.5 GHz LC oscillator IP for the clock PLL of an optical-link 
 
 ## Results
 
-The landed circuit has not been through a whole sign-off run. The last `.ci/run` on a fresh clone ran commit 7f4662f and was stopped after its codes, tuning and trim benches, because it could not finish inside the session. That commit's amplitude loop had RZ 0.24 kOhm, CG 6 pF and the clamp MCL at 80u. That loop was withdrawn (doc/failures.md) and the landed one is the loop of commit cc8abdb with RZ 1.9 kOhm, CG 2 pF and MCL 10u, beside the output buffer's new cascode and follower bypass. Rows whose figure is a frequency, a trim result or power are quoted from the 7f4662f run (the gain rows from the `.ci/run` of commit 41dcc04, stopped after its gain bench, with the same loop), where the loop enters only through the swing. The swing at typical, slow and fast is also quoted from it, with its withdrawn loop. The rows of the loop's dynamics and of VCE are quoted from single-point tools/simdeck runs of the landed circuit (build/explore/final, not kept) or, for the loop's ringing, the bandgap settling, pushing and the swing at slow hot, from the sign-off run in the work tree at cc8abdb, which had the landed loop and the earlier buffer. Every row ran with the drawn core extracted from its layout (wiring capacitance only) and the other blocks as schematics.
+Every figure below comes from one whole sign-off run, `signoff run signoff/boxwood.toml` in the work tree at commit c5d66b3 (26.7 minutes on 8 cores, build/full2.log, not kept), unless its source says otherwise. The drawn core ran extracted from its layout (wiring capacitance) and the other blocks as schematics. The run ended SIGNOFF FAIL on the three missed rows below and on the model bench at slow, whose tune_ctrl deck stopped on a time step; that deck was mended afterwards and the model row at slow comes from `signoff sim signoff/boxwood.toml model --corner slow` with the deck of commit 0b27500. The circuit is the same at every commit named here.
 
-| Row | Limit | Typical | Slow | Fast | Slow hot | Source | Status |
-|---|---|---|---|---|---|---|---|
-| Frequency at mid-scale VF, code 4 | 2400 to 2600 MHz | 2450.4 | | | | 7f4662f | met |
-| Codes that oscillate and step down, of 8 | at least 8 | 8 | 8 | 8 | 8 | 7f4662f | met |
-| Tuning fmax/fmin, worse of codes 0 and 7 | at least 1.14 | 1.179 | 1.154 | 1.200 | 1.153 | 7f4662f | met |
-| Highest fmin after trim, -40 to 85 C, worst supply | at most 2400 MHz | 2287.8 | 2314.6 | 2294.5 | | 7f4662f | met |
-| Lowest fmax after trim, -40 to 85 C, worst supply | at least 2600 MHz | 2714.5 | 2701.4 | 2760.8 | | 7f4662f | met |
-| Tuning-gain deviation, code 4 | at most 20% | 6.9 | 5.1 | 15.2 | 3.0 | 41dcc04 | met |
-| Tuning-gain deviation, 8 mismatch samples | at most 20% | 5.2 to 21.1 | | | | 41dcc04, 7 of 8 samples | missed in one sample |
-| Start-up to 90% of swing (slow, code 0, VF 2.4 V) | at most 20 ns | | 9.96 | | | simdeck, landed | met |
-| Highest VCE during start-up | at most 1.5 V | | 1.49 | | | simdeck, landed | met |
-| Differential tank swing, peak | at least 300 mV | 381.1 | 419.4 | 325.1 | 346.3 | 7f4662f (typ, slow, fast), cc8abdb (slow hot) | met |
-| Highest VCE of any HBT | at most 1.5 V | | | | 1.54 | simdeck, landed, code 0 at VF 1.2 V | missed |
-| Supply power, code 4, mid-scale VF | at most 66 mW | 65.5 | | | | 7f4662f | met |
-| Model against transistors | at most 3% | 1.68 | | 1.97 | 1.11 | signoff sim at 288bfa3 | met where run |
-| Bandgap settling after the VCC ramp | at most 1000 ns | 168.8 | 211.0 | 129.3 | 307.0 | cc8abdb | met |
-| Amplitude loop ringing after a VF step | at most 25% | 66.4 | 71.4 | 61.4 | 13.2 | cc8abdb | missed |
-| Swing 30 ns after a full-band VF step (project row) | at least 300 mV | | | | 352.8 | simdeck, landed | met where run |
-| Highest VCE over the VF steps (project row) | at most 1.5 V | | | | 1.54 | simdeck, landed | missed |
-| VREF in the measurement window (project row) | at most 0.1% | 0.043 | 0.044 | 0.029 | 0.167 | 7f4662f | missed at slow hot |
-| Bit weights of the trim bank (project row) | at most 5% | 1.21 | 1.16 | 1.27 | 1.17 | simdeck at 720e66e | met |
-| Supply pushing (stretch) | at most 60 MHz/V | 13.2 | 10.3 | 14.8 | 10.8 | cc8abdb | met |
-| Phase noise at 1 MHz, estimate (stretch) | at most -100 dBc/Hz | -105.0 | | -102.7 | -105.3 | signoff sim at 9600ff7 (typical) and 288bfa3 | met where run |
+| Row | Limit | Typical | Slow | Fast | Slow hot | Status |
+|---|---|---|---|---|---|---|
+| Frequency at mid-scale VF, code 4 (MHz) | 2400 to 2600 | 2449.6 | | | | met |
+| Codes that oscillate and step down, of 8 | at least 8 | 8 | 8 | 8 | 8 | met |
+| Tuning fmax/fmin, worse of codes 0 and 7 | at least 1.14 | 1.179 | 1.154 | 1.200 | 1.147 | met |
+| Highest fmin after trim, -40 to 85 C, worst supply (MHz) | at most 2400 | 2288.3 | 2325.3 | 2293.7 | | met |
+| Lowest fmax after trim, -40 to 85 C, worst supply (MHz) | at least 2600 | 2713.4 | 2700.0 | 2759.9 | | met |
+| Tuning-gain deviation, code 4 (%) | at most 20 | 6.34 | 5.60 | 14.69 | 5.15 | met |
+| Tuning-gain deviation, 8 mismatch samples (%) | at most 20 | 6.0 to 15.2 | | | | met |
+| Start-up to 90% of swing, code 0 at VF = 2.4 V (ns) | at most 20 | | 9.95 | | | met |
+| Highest VCE during start-up (V) | at most 1.5 | | 1.492 | | | met |
+| Differential tank swing, peak, least (mV) | at least 300 | 384.8 | 422.3 | 327.7 | 346.0 | met |
+| Highest VCE of any HBT (V) | at most 1.5 | 1.311 | 1.365 | 1.209 | 1.543 | missed |
+| Supply power, code 4, mid-scale VF (mW) | at most 66 | 65.54 | | | | met |
+| Model against transistors (%) | at most 3 | 1.67 | 1.12 | 1.97 | 1.09 | met |
+| Bandgap settling after the VCC ramp (ns) | at most 1000 | 44.0 | 56.7 | 76.6 | 76.6 | met |
+| Amplitude loop ringing after a VF step (%) | at most 25 | 69.7 | 72.2 | 60.9 | 13.1 | missed |
+| Swing after a full-band VF step (mV, project row) | at least 300 | 385.6 | 425.0 | 328.8 | 352.6 | met |
+| Highest VCE over the VF steps (V, project row) | at most 1.5 | 1.300 | 1.361 | 1.204 | 1.539 | missed |
+| VREF in the measurement window (%, project row) | at most 0.1 | 0.0046 | 0.0071 | 0.0016 | 0.024 | met |
+| Bit weights of the trim bank (%, project row) | at most 5 | 1.21 | 1.16 | 1.27 | 1.17 | met |
+| Supply pushing (MHz/V, stretch) | at most 60 | 14.4 | 11.0 | 13.1 | 9.7 | met |
+| Phase noise at 1 MHz, estimate (dBc/Hz, stretch) | at most -100 | -105.0 | -106.8 | -102.7 | -105.3 | met |
 
-Slow is ss, -40 C, 3.0 V with wcs passives and HBTs; fast is ff, 85 C, 3.6 V with bcs; slow hot is ss, 85 C, 3.0 V with wcs. The trim rows run at 3.0, 3.3 and 3.6 V at each process and set their own temperatures. The remaining VCE excess is the NIC pair Q7, Q8 in the start-up overshoot and after the step back to VF = 1.2 V at slow_hot. The 7f4662f run's swing at slow hot (249 mV at code 7, VF = 2.4 V) and VCE belong to the withdrawn loop and are not quoted. One 55 ns transient of the whole oscillator takes about 2 minutes on one thread with the extracted core, and a whole `.ci/run` takes well over an hour on 8 cores, against the 30-minute aim; no whole run finished in this session.
+Slow is ss, -40 C, 3.0 V with wcs passives and HBTs; fast is ff, 85 C, 3.6 V with bcs; slow hot is ss, 85 C, 3.0 V with wcs. The trim rows run at 3.0, 3.3 and 3.6 V at each process and set their own temperatures. Both planted circuit faults were caught in the same run (a trim bit's capacitor of the wrong size by trim_weights, and a bandgap divider slip by ref_startup). The three missed rows belong to the amplitude loop and stand in signoff/pending with their attempts in doc/failures.md. The highest VCE is the NIC pair Q7, Q8 at slow_hot, at code 0 and VF = 1.2 V, in the start-up overshoot and after the step back to VF = 1.2 V. One 55 ns transient of the whole oscillator takes 26 to 40 seconds on one thread, because tools/mergefingers.tcl writes the extracted core's parallel MOS fingers as one device with m = N (the same waveforms, seven times faster).
 
-The drawn core (signoff/vco_core.toml) passes: zero DRC errors, LVS match, 17727 um2, and a negative conductance at mid-scale of 8.90, 8.92, 9.11 and 7.11 mS at typical, slow, fast and slow hot against the 2.2 mS row (work tree at cc8abdb); the planted layout fault is caught by LVS. `make crossings` (doc/crossings.md, commit cc8abdb) ran both band ends at every process, temperature and supply corner, and every point oscillates with 322 to 440 mV. `make block-crossings` (doc/block_crossings.md, commit 03ef47b) ran each block alone at twenty crossings; tune_ctrl's control range falls short of +-0.9 at 85 C, which signoff/pending lists. The model figures come from `signoff sim signoff/boxwood.toml model` in the work tree at 288bfa3. Each finished all 18 points and printed model.error_pct. The largest error is at code 0 and VF = 1.2 V at every corner. Runs of the model and noise benches at slow were started but had not finished when this was written; the noise run at slow was still in its transient after 26 minutes, against about 4 at typical. Both planted circuit faults are caught: `signoff run signoff/boxwood.toml --only faults` in the work tree at 288bfa3, stopped during its clean baseline, read 51.3 to 52.9% bit-weight error with tests/faults/trim_bit_capacitor.patch (row trim_weights, at most 5%) and a bandgap that never settles (3000 ns, the end of the run) with tests/faults/bandgap_divider.patch (row ref_startup), at all four corners. The phase-noise estimate and its three largest contributors are in doc/noise.md. The datasheet, doc/datasheet.md, is generated by `make datasheet` from the sign-off run it names, which is that of cc8abdb, so it has neither the model's curves nor the noise estimate yet.
+The drawn core (signoff/vco_core.toml) passes on its own: zero DRC errors, LVS match, 17727 um2, and its core_ac row; the planted layout fault is caught by LVS. Records outside CI:
+- `make mc` (doc/mismatch.md, commit 1d8bb82): 30 samples of the code-7 tuning ratio all meet 1.14 (1.168 worst); the gain deviation meets 20% in 29 of 30 samples, and sample 27 reads 26.4%. The tail follows the bandgap's VREF offset under mismatch (doc/failures.md), and signoff/pending lists it.
+- `make crossings` (doc/crossings.md, commit 0b27500) ran both band ends at every process, temperature and supply corner. Of 24 points, 21 meet every limit. Code 0 at VF = 1.2 V at ss, 85 C, 3.0 V reads 1.543 V of VCE (the vce_max miss), and at ff, -40 C, 3.6 V neither point gets an operating point from ngspice, which signoff/pending lists.
+- `make block-crossings` (doc/block_crossings.md, commit 06ed855): every block alone at twenty crossings; tune_ctrl's a falls short of +-0.9 at 85 C at ten of them, which signoff/pending lists.
+- The phase-noise estimate and its three largest contributors are in doc/noise.md; the datasheet, doc/datasheet.md, is generated by `make datasheet` from the sign-off run it names.
 
 ## Use
 
@@ -104,7 +108,7 @@ signoff run signoff/boxwood.toml
 | spice/boxwood_vco.spice | hand-written top level with the tank |
 | model/ | Verilog-A model of the oscillator (boxwood_vco.va) |
 | benches/ | ngspice decks, their post scripts in benches/post/, the trim and model benches, the model's block decks in benches/model/ |
-| tools/ | frequency meter, trim procedure, model fit and curves, HBT list, simdeck for one deck at one corner, own rule check, block crossings, datasheet generator and its plots |
+| tools/ | frequency meter, trim procedure, model fit and curves, HBT list, simdeck for one deck at one corner, merging of the extracted core's MOS fingers, own rule check, crossings and block crossings with their job runner, mismatch runs, datasheet generator and its plots |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
 | doc/ | design review, design failures, vco_core layout note, generated datasheet with its plots |
 | tests/ | tests of the tools, with their cases |
