@@ -170,4 +170,4 @@ Status: not changed. The locked eight-sample row is met (15.2% worst), and the 3
 The block crossings of this session stopped the tune_ctrl bench at ff with wcs passives, 85 C, 3.6 V with "timestep too small" on a load HBT at 1.0026 us, where the supply ramp ends and the splitter tails start. Tails started at 1.2 us moved the failure to 1.2025 us at another crossing, and 2 ns steps alone moved it to a third. Fix: the tails ramp from 0.5 us, inside the supply ramp, with 2 ns steps at most, so no two PWL corners meet. All 100 block crossings then finished (doc/block_crossings.md), and a at the three crossings tried matches the earlier runs to the fourth digit.
 
 ## Operating point at ff, -40 C, 3.6 V
-`make crossings` at commit 0b27500 could not run either band end at ff, -40 C, 3.6 V. The operating point fails in gmin and source stepping, with the self-heating limiter of the NIC device X406 receiving NaN, although every self-heating node starts at zero. The crossings of commit cc8abdb converged there, so a change since then (the output buffer's cascode is the largest) moved the solver's path. Attempts, one tools/simdeck run each at code 0, VF = 1.2 V (build/explore/xop, not kept): gmin of 1e-9, 1e-10 and 1e-12; 50 and 200 gmin and source steps with itl1 up to 2000; rshunt 1e12; noopiter; reltol 1e-3; abstol 1e-10 with vntol 1e-5; and the extraction with separate MOS fingers. All failed. The same point converges at 3.5 V and at -30 C (code 0, VF = 1.2 V), with 3130.9 and 3129.6 MHz, 359 and 360 mV of swing and 1.29 and 1.27 V of VCE, close to ff, -40 C, 3.0 V. Status: open (crossings_ff_cold_high in signoff/pending). An operating point taken with the supply ramped in a transient, as the block benches do, is the next candidate.
+`make crossings` at commit 0b27500 could not run either band end at ff, -40 C, 3.6 V. The operating point failed in gmin and source stepping, with the self-heating limiter of the NIC device X406 receiving NaN, although every self-heating node starts at zero. The crossings of commit cc8abdb converged there because tools/simdeck did not yet pass the sign-off's options (gear, reltol 1e-4, gmin 1e-11) on a .option line, and the deck's own option command is dropped by its reset, so those runs took ngspice's defaults. Our first attempts changed that option command and so changed nothing (build/explore/xop, not kept). Options on a .option line after the fixture, one tools/simdeck run each at code 0, VF = 1.2 V: method=trap alone still failed, while reltol 1e-3 (3108.4 MHz) or gmin 1e-12 (3129.0 MHz, 361 mV) converged. The point converges with the sign-off's options at 3.5 V and at -30 C (3130.9 and 3129.6 MHz). Fix: tools/crossings.tcl runs a point whose operating point failed once more with gmin 1e-12 and marks it in doc/crossings.md, as the trim bench does with 1e-10. The sign-off corners do not include this point.
