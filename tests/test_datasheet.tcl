@@ -49,6 +49,17 @@ proc sine_raw {file frequency amplitude duration step {start 0.0} {rise 0.0}} {
     write_tank_raw $file $times $positive $negative
 }
 
+# NETLISTS
+# the merged core repeats its cell name in its own title line, under signoff's line
+case datasheet.netlists_first_mention {
+    set run [scratch netlists_run]
+    write_file [file join $run spec codes typ cells.spice] \
+        "* The cells of bench codes\n* vco_core, extracted by the project\n* vco_core\n.subckt vco_core A B\n.ends\n* bias\n.subckt bias A\n.ends\n"
+    set netlists [sheet::run_netlists $run]
+    expect_equal [dict get $netlists vco_core] extracted "core taken as extracted"
+    expect_equal [dict get $netlists bias] schematic "bias taken as schematic"
+}
+
 # MARGINS
 # 2400 MHz at most against 2323.9 leaves 76.1 MHz; a figure over a max has a negative margin
 case datasheet.margin_known {

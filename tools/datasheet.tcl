@@ -486,7 +486,8 @@ proc sheet::run_netlists {run} {
     }
     set result [dict create]
     foreach line [split [ReadText [lindex $files 0]] \n] {
-        if {[regexp {^\* (\w+)(, extracted by .*)?$} $line -> cell extracted]} {
+        # signoff's line comes first; a netlist's own title line below it names the cell again
+        if {[regexp {^\* (\w+)(, extracted by .*)?$} $line -> cell extracted] && ![dict exists $result $cell]} {
             dict set result $cell [expr {$extracted eq "" ? "schematic" : "extracted"}]
         }
     }
