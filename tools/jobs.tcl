@@ -1,6 +1,3 @@
-# Background simulator runs, their output kept per key; the caller defines launch, which
-# starts the next runs with job_start and sets ::finished once nothing is running.
-
 set running 0
 
 proc job_start {key command} {
@@ -24,5 +21,6 @@ proc job_collect {key pipe} {
     set ::seconds($key) [expr {([clock milliseconds] - $started($key)) / 1000.0}]
     incr running -1
     puts "$::job_name: [join $key { }] done in [format %.0f $::seconds($key)] s"
+    # the caller's launch starts the next run, or sets ::finished when none is left
     launch
 }

@@ -61,7 +61,7 @@ Every figure below comes from the `.ci/run` of commit d2a2219 on a fresh clone (
 | Supply pushing (MHz/V, stretch) | at most 60 | 14.4 | 11.0 | 13.1 | 9.7 | met |
 | Phase noise at 1 MHz, estimate (dBc/Hz, stretch) | at most -100 | -105.0 | -106.8 | -102.7 | -105.3 | met |
 
-Slow is ss, -40 C, 3.0 V with wcs passives and HBTs; fast is ff, 85 C, 3.6 V with bcs; slow hot is ss, 85 C, 3.0 V with wcs. The trim rows run at 3.0, 3.3 and 3.6 V at each process and set their own temperatures. Both planted circuit faults were caught in the same run (a trim bit's capacitor of the wrong size by trim_weights, and a bandgap divider slip by ref_startup). The three missed rows belong to the amplitude loop and stand in signoff/pending with their attempts in doc/failures.md. The highest VCE is the NIC pair Q7, Q8 at slow_hot, at code 0 and VF = 1.2 V, in the start-up overshoot and after the step back to VF = 1.2 V. One 55 ns transient of the whole oscillator takes 26 to 40 seconds on one thread, because tools/mergefingers.tcl writes the extracted core's parallel MOS fingers as one device with m = N (the same waveforms, seven times faster).
+Slow is ss, -40 C, 3.0 V with wcs passives and HBTs; fast is ff, 85 C, 3.6 V with bcs; slow hot is ss, 85 C, 3.0 V with wcs. The trim rows run at 3.0, 3.3 and 3.6 V at each process and set their own temperatures. Both planted circuit faults were caught in the same run (a trim bit's capacitor of the wrong size by trim_weights, and a bandgap divider slip by ref_startup). The three missed rows belong to the amplitude loop and stand in signoff/pending with their attempts in doc/failures.md. The highest VCE is the NIC pair Q7, Q8 at slow_hot, at code 0 and VF = 1.2 V, in the start-up overshoot and after the step back to VF = 1.2 V. One 55 ns transient of the whole oscillator took 25 to 66 seconds on one thread in `make crossings` (doc/crossings.md), because tools/mergefingers.tcl writes the extracted core's parallel MOS fingers as one device with m = N. At commit 1e046a4 that gave the same frequency to 10 Hz and cut one transient from 188 to 26 seconds.
 
 The drawn core (signoff/vco_core.toml) passes on its own: zero DRC errors, LVS match, 17727 um2, and its core_ac row; the planted layout fault is caught by LVS. Records outside CI:
 - `make mc` (doc/mismatch.md, commit 1d8bb82): 30 samples of the code-7 tuning ratio all meet 1.14 (1.168 worst); the gain deviation meets 20% in 29 of 30 samples, and sample 27 reads 26.4%. The tail follows the bandgap's VREF offset under mismatch (doc/failures.md), and signoff/pending lists it.
@@ -77,11 +77,12 @@ Required tools: ngspice, OpenVAF, xschem, tclsh with tcllib, make, Magic, gnuplo
 Build the netlists and run the tests, then sign off:
 
 ```
-make && make test
+make all && make test
 signoff run signoff/boxwood.toml
+signoff run signoff/vco_core.toml
 ```
 
-`bash .ci/run` does the same from a clean clone, installing the Debian packages it needs.
+`bash .ci/run` does the same from a clean clone, installing the Debian packages it needs, and prints signoff/pending and its wall time.
 
 | Target | What it does |
 |---|---|
