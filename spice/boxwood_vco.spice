@@ -15,10 +15,16 @@ XRCT VCC CT GND rppd w=88e-6 l=10e-6 m=1 b=0
 * fixed tank capacitor, 0.95 pF differential
 XCT TANKP TANKN cap_cmim w=25.1e-6 l=25.1e-6 m=1
 
+* VF POLE
+* 2 kOhm and 1 pF, a pole near 80 MHz ahead of both tune_ctrl and the loss feed-forward, so a fast
+* VF edge reaches the VIC no sooner than the shunt that must carry its gain
+XRVF VF VFI GND rppd w=1e-6 l=7.7e-6 m=1 b=0
+XCVF VFI GND cap_cmim w=26e-6 l=26e-6 m=1
+
 * CORE AND CONTROL
 XCORE VCC TANKP TANKN VCP VCN NBIAS ENS GND vco_core
-XTUNE VCC VF VREF VCP VCN NBIAS PBIAS ENS ENSB GND tune_ctrl
-XAGC VCC TANKP TANKN CT VF VREF PBIAS NBIAS ENS ENSB GND agc
+XTUNE VCC VFI VREF VCP VCN NBIAS PBIAS ENS ENSB GND tune_ctrl
+XAGC VCC TANKP TANKN CT VFI VREF PBIAS NBIAS ENS ENSB GND agc
 XTRIM TANKP TANKN TRIM0 TRIM1 TRIM2 GND trim_bank
 * The buffer switches on with the fast edge ENSF, ahead of the core
 XBUF VCC TANKP TANKN OUTP OUTN NBIAS ENSF GND out_buffer

@@ -191,10 +191,10 @@ C {lab_pin.sym} 1270 380 0 1 {name=l127 lab=GND}
 C {lab_pin.sym} 1270 350 0 1 {name=l128 lab=GND}
 T {PI AND RESET} 1100 500 0 0 0.4 0.4 {}
 T {CG returns to CT, so G steps with the tank common mode when EN rises} 1100 530 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1100 650 0 0 {name=RZ w=0.5e-6 l=3.7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 650 0 0 {name=RZ w=0.5e-6 l=1.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 620 0 0 {name=l129 lab=G}
 C {lab_pin.sym} 1100 680 0 0 {name=l130 lab=GZ}
-C {sg13g2_pr/cap_cmim.sym} 1100 800 0 0 {name=CG model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 800 0 0 {name=CG model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 770 0 0 {name=l131 lab=GZ}
 C {lab_pin.sym} 1100 830 0 0 {name=l132 lab=CT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 650 0 0 {name=MRSTN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1480 900 0 0 {name=l150 lab=GONB}
 C {lab_pin.sym} 1520 930 0 1 {name=l151 lab=GONB}
 C {lab_pin.sym} 1520 900 0 1 {name=l152 lab=VCC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1050 0 0 {name=MON2S l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1020 0 1 {name=l153 lab=GONB}
+C {lab_pin.sym} 1520 1020 0 1 {name=l153 lab=GONC}
 C {lab_pin.sym} 1480 1050 0 0 {name=l154 lab=NBIAS}
 C {lab_pin.sym} 1520 1080 0 1 {name=l155 lab=GND}
 C {lab_pin.sym} 1520 1050 0 1 {name=l156 lab=GND}
@@ -276,9 +276,42 @@ C {lab_pin.sym} 2520 370 0 1 {name=l187 lab=VCC}
 C {lab_pin.sym} 2480 400 0 0 {name=l188 lab=GI}
 C {lab_pin.sym} 2520 430 0 1 {name=l189 lab=GF}
 C {lab_pin.sym} 2520 400 0 1 {name=l190 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 550 0 0 {name=MNFS l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 550 0 0 {name=MNFS l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 520 0 1 {name=l191 lab=GF}
 C {lab_pin.sym} 2480 550 0 0 {name=l192 lab=NBIAS}
 C {lab_pin.sym} 2520 580 0 1 {name=l193 lab=GND}
 C {lab_pin.sym} 2520 550 0 1 {name=l194 lab=GND}
 T {The feed-forward runs whenever NBIAS does, so GF is settled when EN rises} 2000 750 0 0 0.25 0.25 {}
+T {QUIET LEVEL} 1300 1200 0 0 0.4 0.4 {}
+T {With no swing G rests a little over the higher of GF and GON - 0.05 V, near its working level at every VF} 1300 1230 0 0 0.25 0.25 {}
+T {MCF and MCG in series conduct only when G is over both, and MCL still caps G near GON} 1300 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1600 1050 0 0 {name=RGO w=0.5e-6 l=4.8e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1020 0 0 {name=l195 lab=GONB}
+C {lab_pin.sym} 1600 1080 0 0 {name=l196 lab=GONC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1400 0 0 {name=MCF l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1370 0 1 {name=l197 lab=G}
+C {lab_pin.sym} 1480 1400 0 0 {name=l198 lab=GFB}
+C {lab_pin.sym} 1520 1430 0 1 {name=l199 lab=CX}
+C {lab_pin.sym} 1520 1400 0 1 {name=l200 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1550 0 0 {name=MCG l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1520 0 1 {name=l201 lab=CX}
+C {lab_pin.sym} 1480 1550 0 0 {name=l202 lab=GONC}
+C {lab_pin.sym} 1520 1580 0 1 {name=l203 lab=CFD}
+C {lab_pin.sym} 1520 1550 0 1 {name=l204 lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1700 0 0 {name=MCFS l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1670 0 1 {name=l205 lab=CFD}
+C {lab_pin.sym} 1480 1700 0 0 {name=l206 lab=ENS}
+C {lab_pin.sym} 1520 1730 0 1 {name=l207 lab=GND}
+C {lab_pin.sym} 1520 1700 0 1 {name=l208 lab=GND}
+T {open while EN is low, so the reset alone sets G} 1560 1700 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 400 0 0 {name=MFD l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 370 0 1 {name=l209 lab=GF}
+C {lab_pin.sym} 2680 400 0 0 {name=l210 lab=GFB}
+C {lab_pin.sym} 2720 430 0 1 {name=l211 lab=GFB}
+C {lab_pin.sym} 2720 400 0 1 {name=l212 lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 550 0 0 {name=MFDS l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 520 0 1 {name=l213 lab=GFB}
+C {lab_pin.sym} 2680 550 0 0 {name=l214 lab=NBIAS}
+C {lab_pin.sym} 2720 580 0 1 {name=l215 lab=GND}
+C {lab_pin.sym} 2720 550 0 1 {name=l216 lab=GND}
+T {MFD's 20 uA comes out of MNFS, so GF stays where it was} 2560 620 0 0 0.25 0.25 {}
