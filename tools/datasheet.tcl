@@ -693,7 +693,7 @@ proc sheet::main {arguments} {
     # DESCRIPTION
     lappend out "boxwood-tune is a 2.5 GHz LC oscillator IP on IHP SG13G2 for the clock PLL of an optical-link transceiver. It runs from a single 3.0 to 3.6 V supply over -40 to 85 C. A cross-coupled negative-impedance converter (NIC) cancels the loss of a 3 nH lumped tank inductor with a Q of 10. The varactor is a variable-impedance converter (VIC) that emulates a differential capacitance a*C1, where a is set linearly by the control voltage VF through a translinear control. Rising VF lowers the frequency. A 3-bit MIM bank (TRIM2 to TRIM0) moves the band in eight steps, and code 0 is the highest band."
     lappend out ""
-    lappend out "Two PMOS shunts across the tank hold the swing near 0.4 V peak, so the NIC currents and the VIC's drive stay constant over the tuning range. One shunt follows VF open loop and the other is driven by an amplitude loop. An emitter-follower and CML buffer drives OUTP and OUTN across an on-chip 100 ohm load."
+    lappend out "Two PMOS shunts across the tank hold the swing near 0.4 V peak, so the NIC currents and the VIC's drive stay constant over the tuning range. One shunt follows VF open loop and the other is driven by an amplitude loop. VF reaches tune_ctrl and the feed-forward through one internal pole near 80 MHz. An emitter-follower and CML buffer drives OUTP and OUTN across an on-chip 100 ohm load."
     lappend out "" "## Ports" ""
     lappend out "| Port | Direction | Range | Function |" "|---|---|---|---|" {*}$ports
 

@@ -1,6 +1,6 @@
 # boxwood-tune
 
-boxwood-tune is a 2.5 GHz LC oscillator IP for the clock PLL of an optical-link transceiver, on IHP SG13G2, from a 3.0 to 3.6 V supply over -40 to 85 C. A cross-coupled negative-impedance converter (NIC) cancels the loss of a lumped tank inductor. The varactor is a variable-impedance converter (VIC) that emulates a differential capacitance a*C1, with a set linearly from the control voltage VF by a translinear control, after W.-Z. Chen and J.-T. Wu, "A 2-V 2-GHz BJT Variable Frequency Oscillator" (Sections II and III). A 3-bit MIM bank moves the band. The swing is held near 0.4 V peak by two PMOS shunts across the tank, so the NIC currents, and with them the VIC's drive, stay constant. One shunt follows VF open loop, because the VIC turns from gain to loss across the tuning range, and the other is driven by an amplitude loop that only trims the rest.
+boxwood-tune is a 2.5 GHz LC oscillator IP for the clock PLL of an optical-link transceiver, on IHP SG13G2, from a 3.0 to 3.6 V supply over -40 to 85 C. A cross-coupled negative-impedance converter (NIC) cancels the loss of a lumped tank inductor. The varactor is a variable-impedance converter (VIC) that emulates a differential capacitance a*C1, with a set linearly from the control voltage VF by a translinear control, after W.-Z. Chen and J.-T. Wu, "A 2-V 2-GHz BJT Variable Frequency Oscillator" (Sections II and III). A 3-bit MIM bank moves the band. The swing is held near 0.4 V peak by two PMOS shunts across the tank, so the NIC currents, and with them the VIC's drive, stay constant. One shunt follows VF open loop, because the VIC turns from gain to loss across the tuning range, and the other is driven by an amplitude loop that only trims the rest. VF reaches tune_ctrl and the feed-forward through one internal pole, so a fast edge on VF reaches the VIC no sooner than the shunt that carries its gain.
 
 ```
                       VCC
@@ -29,7 +29,7 @@ boxwood-tune is a 2.5 GHz LC oscillator IP for the clock PLL of an optical-link 
 | GND | ground | 0 V | ground and substrate |
 | IBIAS | input | 50 uA into the pin | reference current from a source tied to VCC |
 | EN | input | 0 or VCC | switches every core current on |
-| VF | input | 1.2 to 2.4 V | frequency control, mid-scale 1.8 V; rising VF lowers f |
+| VF | input | 1.2 to 2.4 V | frequency control, mid-scale 1.8 V; rising VF lowers f; internal pole near 80 MHz (2 kOhm, 1 pF) |
 | TRIM2, TRIM1, TRIM0 | input | 0 or VCC | static trim code; code 0 is the highest band |
 | OUTP, OUTN | output | | CML output across the on-chip 100 ohm load |
 

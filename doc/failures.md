@@ -145,7 +145,7 @@ The first noise bench took the noise factor and the signal power on the tank's o
 ## Loop gate 0.4 V above its reset level with the tank quiet
 With EN high and no swing the OTA drives G up, and the clamp MCL (10u) that holds G at the replica level GON needs 0.4 V more gate drive to sink the OTA's full output. Every steady-state bench starts that way from its operating point, so the loop shunt comes about 12 ns late and the start-up overshoot reached 714 to 825 mV, with 1.64 to 1.65 V VCE at slow and slow_hot (one tools/simdeck run each at code 0, VF = 1.8 V at slow, fast and slow_hot, build/explore/gon, not kept). MCL 80u held G within 0.1 V of GON and cut the overshoot to 572 to 668 mV, but then the shunt conducted on the swing's peaks where the loop wants it off, and code 7 at VF = 2.4 V fell to 249 mV at slow_hot (tuning bench, .ci/run of commit 7f4662f). MCL 22u gave 324 mV there and still 1.65 V VCE at code 0, VF = 1.2 V (one tools/simdeck run each). MCL stays 10u. The clamp needs a reference that follows the swing, or the overshoot another limiter.
 
-The candidate loops of the entry above (release and attack onto G through RG, MCL on G1) leave this as it was. The operating point still holds G1 about 0.48 V over GON, and at code 0, VF = 1.2 V, slow_hot the envelope grows from 30 to 750 mV within 1.5 ns, before any comparator can act, because the shunt starts that far from its working level of about 1.25 V. One tools/simdeck run at that point (build/explore, not kept) read 1.543 V for the landed loop, 1.632 V with the first attack chain onto G (attempt 10 above), 1.739 V with the attack through C1N (attempt 14) and 1.567 V with the faster chain (attempt 15). A second clamp on G1, switched on by the release, held G1 under the level that VF = 2.4 V needs and stopped the restart after the full-band step (attempt 12). The tuning bench under signoff sim read 1.56 V at slow_hot with the twentieth. Status: open (vce_max in signoff/pending). The quiet level of G would have to follow VF, because the working level moves from about 1.25 V at VF = 1.2 V to 1.75 V at VF = 2.4 V at slow_hot, which is close to GF at both ends.
+The candidate loops of the entry above (release and attack onto G through RG, MCL on G1) leave this as it was. The operating point still holds G1 about 0.48 V over GON, and at code 0, VF = 1.2 V, slow_hot the envelope grows from 30 to 750 mV within 1.5 ns, before any comparator can act, because the shunt starts that far from its working level of about 1.25 V. One tools/simdeck run at that point (build/explore, not kept) read 1.543 V for the landed loop, 1.632 V with the first attack chain onto G (attempt 10 above), 1.739 V with the attack through C1N (attempt 14) and 1.567 V with the faster chain (attempt 15). A second clamp on G1, switched on by the release, held G1 under the level that VF = 2.4 V needs and stopped the restart after the full-band step (attempt 12). The tuning bench under signoff sim read 1.56 V at slow_hot with the twentieth. The quiet level of G would have to follow VF, because the working level moves from about 1.25 V at VF = 1.2 V to 1.75 V at VF = 2.4 V at slow_hot, which is close to GF at both ends. Fixed by the quiet-level clamp of the entry below.
 
 ## Output buffer over 1.5 V VCE at enable and through the overshoot
 Two causes remained after the four attempts above. The CML pair saw the outputs at VCC while its tail fell at enable, and the follower collectors swung by 0.6 V through R1 and R2 in phase with the emitter's trough, because the pair's base current is large at 2.5 GHz. A 2.0 kOhm follower load in place of 1.4 kOhm moved the followers by only 0.02 V for that reason (1.58 V at slow, code 0, VF = 1.8 V). Fix: the cascode Q5, Q6 with its bases 0.5 V below VCC and 460 Ohm loads, and CF1, CF2 across R1 and R2. With the landed amplitude loop, one tools/simdeck run each (build/explore/final, not kept) then read 1.49 V in the start-up bench at slow, on the peak detector QD1, QD2 at enable, and the NIC pair was the highest at slow_hot, 1.54 V for code 0 at VF = 1.2 V and after the step back in the step bench. No buffer device was above 1.46 V in those runs.
@@ -171,3 +171,28 @@ The block crossings of this session stopped the tune_ctrl bench at ff with wcs p
 
 ## Operating point at ff, -40 C, 3.6 V
 `make crossings` at commit 0b27500 could not run either band end at ff, -40 C, 3.6 V. The operating point failed in gmin and source stepping, with the self-heating limiter of the NIC device X406 receiving NaN, although every self-heating node starts at zero. The crossings of commit cc8abdb converged there because tools/simdeck did not yet pass the sign-off's options (gear, reltol 1e-4, gmin 1e-11) on a .option line, and the deck's own option command is dropped by its reset, so those runs took ngspice's defaults. Our first attempts changed that option command and so changed nothing (build/explore/xop, not kept). Options on a .option line after the fixture, one tools/simdeck run each at code 0, VF = 1.2 V: method=trap alone still failed, while reltol 1e-3 (3108.4 MHz) or gmin 1e-12 (3129.0 MHz, 361 mV) converged. The point converges with the sign-off's options at 3.5 V and at -30 C (3130.9 and 3129.6 MHz). Fix: tools/crossings.tcl runs a point whose operating point failed once more with gmin 1e-12 and marks it in doc/crossings.md, as the trim bench does with 1e-10. The sign-off corners do not include this point.
+
+## NIC pair over 1.5 V VCE at slow_hot, at start-up and after the step back
+At slow_hot Q7 and Q8 reached 1.543 V at code 0, VF = 1.2 V in the tuning bench and 1.539 V in the step bench after the step back to VF = 1.2 V (full sign-off run in the work tree at commit c5d66b3). Runs of the crossing and step decks with the loop nodes saved (tools/simdeck, build/explore/s3, not kept) showed two causes.
+- After the step back, a reached its new value within 0.7 ns, while the feed-forward gate GF fell at about 0.22 V/ns, the slew of MNFS's current into MSF's gate. The VIC's gain came about 1.5 ns before the shunt that carries it, and the envelope grew from 0.35 to 0.82 V.
+- At start-up the loop gate rested about 0.45 V over GON, 0.8 V over its working level at VF = 1.2 V. The envelope reached 0.77 V, and the NIC bases then rectified down through CC7 and CC8 for another 2 ns, so the VCE peak came after the envelope's.
+
+Attempts, each at slow_hot unless named:
+1. A clamp of G at about 0.1 V over GF, a PMOS (MCF) with its gate on a PMOS diode from GF: 1.31 V at start-up and 1.52 V after the step back. At fast the working G lies 0.13 V over GF at VF = 1.2 V, so the clamp held the loop shunt on and the oscillation died in the step bench (6 mV).
+2. A pole of 2 kOhm and 1 pF on VF ahead of tune_ctrl and the feed-forward, with the first clamp: 1.30 V in the step bench.
+3. The pole alone: the step bench read 1.461 V at slow_hot, 1.33 V at slow, 1.28 V at typical and 1.18 V at fast, with at least 328 mV of swing after each step. The start-up at code 0, VF = 1.2 V stayed at 1.54 V.
+4. The pole, with MCF in series with a second clamp MCG whose gate sits 0.15 V under MCL's (RGO 14.4 um), so that G rests at the higher of GF and GON - 0.15 V: 1.369 V at start-up, and 1.31, 1.23 and 1.10 V at slow, typical and fast. MFD's 20 uA comes out of MNFS, so GF and the power stay where they were. The full sign-off run of this version (work tree before commit 5d2d6ec, with RGO 14.4 um and the loop of commit cc8abdb) met both VCE rows at every corner (1.390 V and 1.321 V at worst) but read the least swing at 302.2 mV, code 7 at VF = 1.2 V at fast, where the loop needs G nearer GON.
+5. RGO 4.8 um, so the second level is GON - 0.05 V: 322 mV at that point, 387 mV at typical, and 1.404 V at start-up at slow_hot. Landed.
+
+Fix: the fifth, with the loop of the next entry. Together they read 1.477 V in the tuning bench at slow_hot (code 0, VF = 1.2 V, Q7), 1.39 V in the step bench and 1.492 V in the start-up bench at slow, which is the peak detector at enable as before (full sign-off run in the work tree at commit 3474b4d). The slower loop costs the tuning bench about 0.07 V against the fourth attempt's. The pole sits near 80 MHz, well above the bandwidth of a clock PLL around this oscillator, and the datasheet names it. Its 2 kOhm adds frequency noise of about -116 dBc/Hz at 1 MHz at typical, an estimate by hand from 4kTR and the mean tuning gain, which the .noise estimate does not include (doc/noise.md).
+
+## Amplitude loop rings after a VF step, fourth round
+With the VF pole and the quiet-level clamp above, the landed loop (RZ 1.9 kOhm, CG 2 pF) read 39.4% typical, 43.3% slow, 28.6% fast and 0.01% slow_hot in the full sign-off run of attempt 4 above, against 69.7, 72.2, 60.9 and 13.1% before. Attempts, one tools/simdeck run of the agc bench each, and of the step bench at slow_hot (build/explore/s3, not kept):
+1. RZ 0.24 kOhm, CG 6 pF: 10.1% typical, 0.06% slow, 32.2% fast, 6.8% slow_hot, but the oscillation died after the step up at slow_hot (2.7 mV), as in the third round.
+2. RZ 0.5 kOhm, CG 4 pF: 14.0% typical, 35.6% fast, and 112 mV after the step at slow_hot.
+3. RZ 1 kOhm, CG 3 pF: 13.4% typical, 8.2% slow, 31.1% fast, 0.008% slow_hot, and 325 to 416 mV with at most 1.39 V in the step bench at every corner. Landed.
+4. The third with tune_ctrl's VF delayed 0.5 and 1 ns behind the feed-forward's: 29.3 and 26.0% fast, but 39.0 and 35.5% typical.
+At fast the ratio stays near 30% over a fivefold range of CG. With the integrator frozen (CG as an ideal 1 nF, charged to its working level) the envelope dips by 44 mV after the step and recovers with no overshoot (4.6%), so the overshoot is the integrator's charge from the dip, not a ringing of the proportional path. The dip comes from the feed-forward's transient mismatch against the VIC, whose sign differs between corners (the fourth attempt). Status: open (agc_stability in signoff/pending, fast only).
+
+## Noise bench operating points with the clamp stack
+The noise bench finds the loop gate's hold source by bisection, 18 operating points from -470 V through 1 MOhm, which drive G far below its working level. With the clamp stack of the entry above, MCF and MCG were both off there and their middle node CX floated, so 2 to 4 of the 36 operating points failed at typical and slow, and the sign-off took the run as failed (full sign-off runs before commit 5d2d6ec and at it). Fix: MCXB, about 1 uA from CX to ground, which the clamp's current dwarfs. The noise bench at slow then ran every operating point (one tools/simdeck run), and the tuning bench at slow_hot read the same figures to 1 mV.
