@@ -44,24 +44,26 @@ $runs.endc
     set log [file join $folder $name.log]
 
     # The operating point of the whole circuit fails now and then for one gmin and not
-    # for its neighbours, so a run whose operating point failed is tried once more
-    # with gmin = 1e-10 and then counts as failed.
-    foreach attempt {1 2} {
+    # for its neighbours, so a run whose operating point failed is tried again with
+    # gmin = 1e-10 and then 1e-12, and then counts as failed.
+    set gmin 1e-11
+    foreach retry {1e-10 1e-12 {}} {
         set failed [catch {exec ngspice -b $deck < /dev/null >& $log} message]
         set channel [open $log]
         set text [read $channel]
         close $channel
-        if {!$failed || $attempt == 2 || ![string match "*operating point could not be simulated*" $text]} {
+        if {!$failed || $retry eq "" || ![string match "*operating point could not be simulated*" $text]} {
             break
         }
         set channel [open $deck]
         set body [read $channel]
         close $channel
-        regsub -all {gmin=1e-11} $body {gmin=1e-10} body
+        regsub -all "gmin=$gmin" $body "gmin=$retry" body
+        set gmin $retry
         set channel [open $deck w]
         puts -nonewline $channel $body
         close $channel
-        puts stderr "trim bench: $name: operating point failed, tried again with gmin=1e-10"
+        puts stderr "trim bench: $name: operating point failed, tried again with gmin=$retry"
     }
     if {$failed} {
         puts stderr "trim bench: ngspice failed on $name ($message)"

@@ -315,9 +315,3 @@ C {lab_pin.sym} 2680 550 0 0 {name=l214 lab=NBIAS}
 C {lab_pin.sym} 2720 580 0 1 {name=l215 lab=GND}
 C {lab_pin.sym} 2720 550 0 1 {name=l216 lab=GND}
 T {MFD's 20 uA comes out of MNFS, so GF stays where it was} 2560 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1550 0 0 {name=MCXB l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1520 0 1 {name=l217 lab=CX}
-C {lab_pin.sym} 1680 1550 0 0 {name=l218 lab=NBIAS}
-C {lab_pin.sym} 1720 1580 0 1 {name=l219 lab=GND}
-C {lab_pin.sym} 1720 1550 0 1 {name=l220 lab=GND}
-T {about 1 uA, so CX does not float while both clamps are off} 1760 1560 0 0 0.25 0.25 {}
