@@ -1,6 +1,9 @@
 boxwood noise bench: phase-noise estimate at 1 MHz from .noise of the linearised loop, code 4, mid-scale VF
 .include build/extracted/merged/vco_core.spice
 .include benches/bandgap_levels.spice
+* The loop gate's bisection below drives G far from its working level, where some operating
+* points failed with the sign-off's gmin of 1e-11 at one corner or another; 1e-12 converges at all four.
+.option gmin=1e-12
 
 * DEVICE NOISE
 * benches/blocks/noise_devices.sp shows rppd, rsil and a fully-on sg13_hv_nmos switch giving
