@@ -96,7 +96,8 @@ with no result yet says so.
      - NIC tails are constant (3.5 mA, R1 = 80 Ohm). The agc block holds the swing with a
        PMOS shunt across the tank, off at start-up, through a PI loop.
      - tuning bench at every corner (tuning_ratio): met, see 1. agc bench (agc_stability):
-       7.3 to 15.6% in the CI run of commit 2122dea, met.
+       13.4% typical, 8.2% slow and 0.008% slow_hot, met, and 31.1% fast, missed (listed), in
+       the full sign-off run in the work tree at commit e1bc4fc.
    * - A2
      - Collector-emitter overshoot at enable is not checked where it is largest
        (-40 C, code 0, VF = 1.2 V).
@@ -104,20 +105,20 @@ with no result yet says so.
      - Every steady-state bench starts from a kick with the loop idle, and tuning.vce_max_v
        is taken over the whole transient at both VF ends and every corner. A diode clamp
        holds the overshoot near 1.0 V differential.
-     - The case holds in part: vce_max 1.21 to 1.37 V at typical, slow and fast, and 1.543 V at slow_hot at code 0, VF = 1.2 V, in the full sign-off run in the work tree at commit c5d66b3, missed at slow_hot (listed). The step bench reports VCE over its whole run (step_vce).
+     - vce_max 1.158 to 1.332 V at typical, slow and fast, and 1.477 V at slow_hot at code 0, VF = 1.2 V, in the full sign-off run in the work tree at commit e1bc4fc, met. The step bench reports VCE over its whole run (step_vce).
    * - A3
      - A bandgap that never starts passes a row that measures settling to its own final value.
      - serious
      - refstart measures settling to the designed 1.80 V from a discharged circuit, with a
        10 ns and a 2 us VCC ramp, and fails the run when VREF never gets there.
-     - refstart bench (ref_startup): 44.0 to 76.6 ns after the ramp at the four corners in the full sign-off run in the work tree at commit c5d66b3, met.
+     - refstart bench (ref_startup): 44.0 to 76.6 ns after the ramp at the four corners in the full sign-off run in the work tree at commit e1bc4fc, met.
    * - B1
      - The NIC does not cover the loss hot: at ss, 85 C, 3.0 V, code 7 at VF = 2.4 V does not
        start.
      - serious
      - NIC tails 4.5 mA and R1 60 Ohm. The bias is now buffered (see failures), so the tails
        run at their design current. slow_hot is a corner of the lock.
-     - tuning bench at slow_hot: every code-0 and code-7 point oscillates, least swing 346.0 mV, in the full sign-off run in the work tree at commit c5d66b3, met.
+     - tuning bench at slow_hot: every code-0 and code-7 point oscillates, least swing 340.3 mV, in the full sign-off run in the work tree at commit e1bc4fc, met.
        benches/blocks/core_tuning_ac.sp prints the net conductance of the core with the tank
        against a; at typical, code 4 it is -9.3 mS at VF = 1.2 V and -4.3 mS at 2.4 V.
    * - B2
@@ -127,8 +128,10 @@ with no result yet says so.
        resets to a replica of the loop shunt's turn-on (GON, referred to the centre tap) and
        never rises above it, a fast attack pair acts above 0.55 V, and the PI capacitor
        returns to the centre tap. R_CT is rppd like the NIC base bias, so B - T holds.
-       The buffer switches on with the fast enable edge, ahead of the core.
-     - startup bench (startup, vce_max_startup) and tuning bench (vce_max) at every corner: startup 9.95 ns and 1.492 V at slow, met; vce_max 1.543 V at slow_hot, missed (listed), in the full sign-off run in the work tree at commit c5d66b3.
+       The buffer switches on with the fast enable edge, ahead of the core. With no swing
+       the loop gate now rests a little over the higher of GF and GON - 0.05 V, close to its
+       working level at every VF, through two clamps in series (MCF, MCG).
+     - startup bench (startup, vce_max_startup) and tuning bench (vce_max) at every corner: startup 8.63 ns and 1.492 V at slow, met; vce_max 1.477 V at slow_hot, met, in the full sign-off run in the work tree at commit e1bc4fc.
    * - B3
      - A shunt fed forward as (1 - a)/2 with a PTAT law adds loss at the weakest point.
      - serious
@@ -136,7 +139,7 @@ with no result yet says so.
        (RA against RFA, RFB), and is set so that MSF is off at VF = 2.4 V at every corner;
        the loop shunt covers the rest. No TRIM term was needed: code 0 and code 7 differ by
        about 0.05 V of loop gate, inside the loop's range.
-     - tuning bench swing: least 327.7 mV at fast and 346.0 mV at slow_hot, in the full sign-off run in the work tree at commit c5d66b3, met.
+     - tuning bench swing: least 321.9 mV at fast and 340.3 mV at slow_hot, in the full sign-off run in the work tree at commit e1bc4fc, met.
    * - B4
      - The shunt's channel capacitance near threshold enters the tuning law and the phase
        noise.
@@ -144,35 +147,37 @@ with no result yet says so.
      - Partly fixed. The loop shunt MSL is half the old width and its gate is clamped at its
        turn-on level, so it never goes far below threshold; the feed-forward shunt MSF does
        pass through threshold near VF = 2.4 V. The tuning ratio and gain rows hold with it.
-     - tuning and gain benches at every corner: tuning ratio 1.147 at slow_hot to 1.200 at fast, gain deviation 5.15 to 14.69%, in the full sign-off run in the work tree at commit c5d66b3, met. The noise bench reads -102.7 to -106.8 dBc/Hz at 1 MHz (an estimate) in the same run.
+     - tuning and gain benches at every corner: tuning ratio 1.147 at slow_hot to 1.200 at fast, gain deviation 5.58 to 14.65%, in the full sign-off run in the work tree at commit e1bc4fc, met. The noise bench reads -102.7 to -106.8 dBc/Hz at 1 MHz (an estimate) in the same run.
    * - B5
      - A full-band VF step stops the oscillation.
      - serious
-     - The feed-forward shunt moves with VF, so the loop only trims after a step.
-     - step bench (step_swing, step_vce), project rows of signoff/boxwood.toml: least swing 20 to 30 ns after the steps 328.8 to 425.0 mV, met; VCE 1.539 V at slow_hot, missed (listed), in the full sign-off run in the work tree at commit c5d66b3.
+     - The feed-forward shunt moves with VF, so the loop only trims after a step. A pole of
+       2 kOhm and 1 pF on VF ahead of tune_ctrl and the feed-forward keeps the VIC's change
+       from running ahead of the shunt that carries it.
+     - step bench (step_swing, step_vce), project rows of signoff/boxwood.toml: least swing 20 to 30 ns after the steps 325.0 to 416.5 mV, met; VCE 1.123 to 1.390 V, met, in the full sign-off run in the work tree at commit e1bc4fc.
    * - B6
      - The gain bathtub comes from the splitters' small-signal split.
      - serious
      - Splitters and Q5, Q6 of four Nx=1 units each, RD for the small-signal split, and an
        expansion of a in tune_ctrl (a quarter of Q10 feeds VX through MCX).
-     - gain bench at every corner and under 8 mismatch samples: 6.34% typical, 5.60% slow, 14.69% fast, 5.15% slow_hot, and 6.0 to 15.2% over the samples, in the full sign-off run in the work tree at commit c5d66b3, met. make mc with 30 samples (commit 1d8bb82) missed in one sample (26.4%), which follows the bandgap's VREF offset (listed).
+     - gain bench at every corner and under 8 mismatch samples: 6.15% typical, 5.58% slow, 14.65% fast, 5.65% slow_hot, and 4.9 to 16.3% over the samples, in the full sign-off run in the work tree at commit e1bc4fc, met. make mc with 30 samples (commit 1d8bb82, the circuit before commit 5d2d6ec) missed in one sample (26.4%), which follows the bandgap's VREF offset (listed).
    * - B7
      - Drawing the core costs range that the margins do not have.
      - serious
      - The core is drawn and every oscillator bench simulates it extracted. The wiring is 2 to
        8 times the old estimates (doc/vco_core_layout.md); C1 was raised from 0.55 to
        0.57 pF to hold the range at slow_hot.
-     - tuning bench on the extracted core: 1.179 typical, 1.154 slow, 1.200 fast, 1.147 slow_hot in the full sign-off run in the work tree at commit c5d66b3, met. The schematic margin of 1.17 was not kept,
+     - tuning bench on the extracted core: 1.179 typical, 1.154 slow, 1.200 fast, 1.147 slow_hot in the full sign-off run in the work tree at commit e1bc4fc, met. The schematic margin of 1.17 was not kept,
        because the benches no longer run the core as a schematic.
    * - B8
      - Benches measure before VREF settles.
      - moderate
      - The bandgap starts from the settled levels of its own process, temperature and supply
        (make bandgap-levels), and every steady-state bench prints VREF in its window.
-     - vref_settled, a project row on the tuning bench: 0.0046% typical, 0.0071% slow, 0.0016% fast, 0.024% slow_hot in the full sign-off run in the work tree at commit c5d66b3, met.
+     - vref_settled, a project row on the tuning bench: 0.0055% typical, 0.0078% slow, 0.0025% fast, 0.026% slow_hot in the full sign-off run in the work tree at commit e1bc4fc, met.
    * - B9
      - The trim procedure's parameters are stale and it accepts a part it cannot centre.
      - moderate
      - tools/trim.params is written by make trim-params from the circuit, and trim.tcl exits
        1 when no code covers the band.
-     - tests/test_trim.tcl (FMEAS = 2.2e9 at CODE = 0 now fails); trim bench rows: highest fmin 2325.3 MHz and lowest fmax 2700.0 MHz over three processes and three supplies, in the full sign-off run in the work tree at commit c5d66b3, met.
+     - tests/test_trim.tcl (FMEAS = 2.2e9 at CODE = 0 now fails); trim bench rows: highest fmin 2325.9 MHz and lowest fmax 2700.6 MHz over three processes and three supplies, in the full sign-off run in the work tree at commit e1bc4fc, met.

@@ -35,40 +35,40 @@ boxwood-tune is a 2.5 GHz LC oscillator IP for the clock PLL of an optical-link 
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit d2a2219 on a fresh clone (`signoff run signoff/boxwood.toml`, SIGNOFF OPEN, CI wall time 1691 s on 8 cores), unless its source says otherwise. The whole sign-off run in the work tree at commit c5d66b3 gave the same figures to the last digit, except for the model bench at slow, whose tune_ctrl deck stopped on a time step there and was mended at 0b27500. The drawn core ran extracted from its layout (wiring capacitance) and the other blocks as schematics. The circuit is the same at every commit named here.
+Every figure below comes from the whole sign-off run in the work tree at commit e1bc4fc (`signoff run signoff/boxwood.toml`, SIGNOFF OPEN, 1729 s on 8 cores), unless its source says otherwise. The drawn core ran extracted from its layout (wiring capacitance) and the other blocks as schematics.
 
 | Row | Limit | Typical | Slow | Fast | Slow hot | Status |
 |---|---|---|---|---|---|---|
-| Frequency at mid-scale VF, code 4 (MHz) | 2400 to 2600 | 2449.6 | | | | met |
+| Frequency at mid-scale VF, code 4 (MHz) | 2400 to 2600 | 2450.3 | | | | met |
 | Codes that oscillate and step down, of 8 | at least 8 | 8 | 8 | 8 | 8 | met |
 | Tuning fmax/fmin, worse of codes 0 and 7 | at least 1.14 | 1.179 | 1.154 | 1.200 | 1.147 | met |
-| Highest fmin after trim, -40 to 85 C, worst supply (MHz) | at most 2400 | 2288.3 | 2325.3 | 2293.7 | | met |
-| Lowest fmax after trim, -40 to 85 C, worst supply (MHz) | at least 2600 | 2713.4 | 2700.0 | 2759.9 | | met |
-| Tuning-gain deviation, code 4 (%) | at most 20 | 6.34 | 5.60 | 14.69 | 5.15 | met |
-| Tuning-gain deviation, 8 mismatch samples (%) | at most 20 | 6.0 to 15.2 | | | | met |
-| Start-up to 90% of swing, code 0 at VF = 2.4 V (ns) | at most 20 | | 9.95 | | | met |
+| Highest fmin after trim, -40 to 85 C, worst supply (MHz) | at most 2400 | 2288.9 | 2325.9 | 2293.9 | | met |
+| Lowest fmax after trim, -40 to 85 C, worst supply (MHz) | at least 2600 | 2714.3 | 2700.6 | 2761.1 | | met |
+| Tuning-gain deviation, code 4 (%) | at most 20 | 6.15 | 5.58 | 14.65 | 5.65 | met |
+| Tuning-gain deviation, 8 mismatch samples (%) | at most 20 | 4.9 to 16.3 | | | | met |
+| Start-up to 90% of swing, code 0 at VF = 2.4 V (ns) | at most 20 | | 8.63 | | | met |
 | Highest VCE during start-up (V) | at most 1.5 | | 1.492 | | | met |
-| Differential tank swing, peak, least (mV) | at least 300 | 384.8 | 422.3 | 327.7 | 346.0 | met |
-| Highest VCE of any HBT (V) | at most 1.5 | 1.311 | 1.365 | 1.209 | 1.543 | missed |
-| Supply power, code 4, mid-scale VF (mW) | at most 66 | 65.54 | | | | met |
-| Model against transistors (%) | at most 3 | 1.67 | 1.12 | 1.97 | 1.09 | met |
+| Differential tank swing, peak, least (mV) | at least 300 | 385.7 | 422.3 | 321.9 | 340.3 | met |
+| Highest VCE of any HBT (V) | at most 1.5 | 1.266 | 1.332 | 1.158 | 1.477 | met |
+| Supply power, code 4, mid-scale VF (mW) | at most 66 | 65.55 | | | | met |
+| Model against transistors (%) | at most 3 | 1.58 | 1.17 | 2.42 | 1.13 | met |
 | Bandgap settling after the VCC ramp (ns) | at most 1000 | 44.0 | 56.7 | 76.6 | 76.6 | met |
-| Amplitude loop ringing after a VF step (%) | at most 25 | 69.7 | 72.2 | 60.9 | 13.1 | missed |
-| Swing after a full-band VF step (mV, project row) | at least 300 | 385.6 | 425.0 | 328.8 | 352.6 | met |
-| Highest VCE over the VF steps (V, project row) | at most 1.5 | 1.300 | 1.361 | 1.204 | 1.539 | missed |
-| VREF in the measurement window (%, project row) | at most 0.1 | 0.0046 | 0.0071 | 0.0016 | 0.024 | met |
+| Amplitude loop ringing after a VF step (%) | at most 25 | 13.4 | 8.2 | 31.1 | 0.008 | missed |
+| Swing after a full-band VF step (mV, project row) | at least 300 | 382.1 | 416.5 | 325.0 | 348.0 | met |
+| Highest VCE over the VF steps (V, project row) | at most 1.5 | 1.222 | 1.321 | 1.123 | 1.390 | met |
+| VREF in the measurement window (%, project row) | at most 0.1 | 0.0055 | 0.0078 | 0.0025 | 0.026 | met |
 | Bit weights of the trim bank (%, project row) | at most 5 | 1.21 | 1.16 | 1.27 | 1.17 | met |
-| Supply pushing (MHz/V, stretch) | at most 60 | 14.4 | 11.0 | 13.1 | 9.7 | met |
+| Supply pushing (MHz/V, stretch) | at most 60 | 14.0 | 10.9 | 13.3 | 9.9 | met |
 | Phase noise at 1 MHz, estimate (dBc/Hz, stretch) | at most -100 | -105.0 | -106.8 | -102.7 | -105.3 | met |
 
-Slow is ss, -40 C, 3.0 V with wcs passives and HBTs; fast is ff, 85 C, 3.6 V with bcs; slow hot is ss, 85 C, 3.0 V with wcs. The trim rows run at 3.0, 3.3 and 3.6 V at each process and set their own temperatures. Both planted circuit faults were caught in the same run (a trim bit's capacitor of the wrong size by trim_weights, and a bandgap divider slip by ref_startup). The three missed rows belong to the amplitude loop and stand in signoff/pending with their attempts in doc/failures.md. The highest VCE is the NIC pair Q7, Q8 at slow_hot, at code 0 and VF = 1.2 V, in the start-up overshoot and after the step back to VF = 1.2 V. One 55 ns transient of the whole oscillator took 25 to 66 seconds on one thread in `make crossings` (doc/crossings.md), because tools/mergefingers.tcl writes the extracted core's parallel MOS fingers as one device with m = N. At commit 1e046a4 that gave the same frequency to 10 Hz and cut one transient from 188 to 26 seconds.
+Slow is ss, -40 C, 3.0 V with wcs passives and HBTs; fast is ff, 85 C, 3.6 V with bcs; slow hot is ss, 85 C, 3.0 V with wcs. The trim rows run at 3.0, 3.3 and 3.6 V at each process and set their own temperatures. Both planted circuit faults were caught in the same run (a trim bit's capacitor of the wrong size by trim_weights, and a bandgap divider slip by ref_startup). The one missed row is the amplitude loop's ringing at fast. It stands in signoff/pending, with its attempts in doc/failures.md. The highest VCE is the NIC pair Q7, Q8 at slow_hot, at code 0 and VF = 1.2 V, in the start-up overshoot. One 55 ns transient of the whole oscillator took 32 to 124 seconds on one thread in `make crossings` (doc/crossings.md, run beside part of the sign-off), because tools/mergefingers.tcl writes the extracted core's parallel MOS fingers as one device with m = N. At commit 1e046a4 that gave the same frequency to 10 Hz and cut one transient from 188 to 26 seconds.
 
 The drawn core (signoff/vco_core.toml) passes on its own: zero DRC errors, LVS match, 17727 um2, and its core_ac row; the planted layout fault is caught by LVS. Records outside CI:
-- `make mc` (doc/mismatch.md, commit 1d8bb82): 30 samples of the code-7 tuning ratio all meet 1.14 (1.168 worst); the gain deviation meets 20% in 29 of 30 samples, and sample 27 reads 26.4%. The tail follows the bandgap's VREF offset under mismatch (doc/failures.md), and signoff/pending lists it.
-- `make crossings` (doc/crossings.md, commit bf84066) ran both band ends at every process, temperature and supply corner, 24 points. 23 meet every limit, with 322.4 to 440.5 mV of swing. Code 0 at VF = 1.2 V at ss, 85 C, 3.0 V reads 1.543 V of VCE (the vce_max miss). Both points at ff, -40 C, 3.6 V needed gmin 1e-12 for their operating point (doc/failures.md).
-- `make block-crossings` (doc/block_crossings.md, commit 06ed855): every block alone at twenty crossings; tune_ctrl's a falls short of +-0.9 at 85 C at ten of them, which signoff/pending lists.
+- `make mc` (doc/mismatch.md, commit 1d8bb82, the circuit before the VF pole and the loop changes of commit 5d2d6ec; not run since): 30 samples of the code-7 tuning ratio all meet 1.14 (1.168 worst); the gain deviation meets 20% in 29 of 30 samples, and sample 27 reads 26.4%. The tail follows the bandgap's VREF offset under mismatch (doc/failures.md), and signoff/pending lists it.
+- `make crossings` (doc/crossings.md, commit e1bc4fc) ran both band ends at every process, temperature and supply corner, 24 points. All 24 meet every limit, with 312.5 to 440.9 mV of swing and at most 1.477 V of VCE (code 0 at VF = 1.2 V at ss, 85 C, 3.0 V).
+- `make block-crossings` (doc/block_crossings.md, commit 06ed855, tune_ctrl unchanged since): every block alone at twenty crossings; tune_ctrl's a falls short of +-0.9 at 85 C at ten of them, which signoff/pending lists.
 - The phase-noise estimate and its three largest contributors are in doc/noise.md.
-- doc/datasheet.md and its plots are the output of `make model` and `make datasheet RUN_COMMIT=d2a2219`, run in the fresh clone of d2a2219 after its `.ci/run`.
+- doc/datasheet.md and its plots are the output of `make model` and `make datasheet RUN_COMMIT=e1bc4fc`, run in the work tree after that sign-off run.
 
 ## Use
 

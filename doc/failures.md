@@ -184,7 +184,7 @@ Attempts, each at slow_hot unless named:
 4. The pole, with MCF in series with a second clamp MCG whose gate sits 0.15 V under MCL's (RGO 14.4 um), so that G rests at the higher of GF and GON - 0.15 V: 1.369 V at start-up, and 1.31, 1.23 and 1.10 V at slow, typical and fast. MFD's 20 uA comes out of MNFS, so GF and the power stay where they were. The full sign-off run of this version (work tree before commit 5d2d6ec, with RGO 14.4 um and the loop of commit cc8abdb) met both VCE rows at every corner (1.390 V and 1.321 V at worst) but read the least swing at 302.2 mV, code 7 at VF = 1.2 V at fast, where the loop needs G nearer GON.
 5. RGO 4.8 um, so the second level is GON - 0.05 V: 322 mV at that point, 387 mV at typical, and 1.404 V at start-up at slow_hot. Landed.
 
-Fix: the fifth, with the loop of the next entry. Together they read 1.477 V in the tuning bench at slow_hot (code 0, VF = 1.2 V, Q7), 1.39 V in the step bench and 1.492 V in the start-up bench at slow, which is the peak detector at enable as before (full sign-off run in the work tree at commit 3474b4d). The slower loop costs the tuning bench about 0.07 V against the fourth attempt's. The pole sits near 80 MHz, well above the bandwidth of a clock PLL around this oscillator, and the datasheet names it. Its 2 kOhm adds frequency noise of about -116 dBc/Hz at 1 MHz at typical, an estimate by hand from 4kTR and the mean tuning gain, which the .noise estimate does not include (doc/noise.md).
+Fix: the fifth, with the loop of the next entry. Together they read 1.477 V in the tuning bench at slow_hot (code 0, VF = 1.2 V, Q7), 1.39 V in the step bench and 1.492 V in the start-up bench at slow (full sign-off run in the work tree at commit 5d2d6ec). The slower loop costs the tuning bench about 0.07 V against the fourth attempt's. The pole sits near 80 MHz, well above the bandwidth of a clock PLL around this oscillator, and the datasheet names it. Its 2 kOhm adds frequency noise of about -116 dBc/Hz at 1 MHz at typical, an estimate by hand from 4kTR and the mean tuning gain, which the .noise estimate does not include (doc/noise.md).
 
 ## Amplitude loop rings after a VF step, fourth round
 With the VF pole and the quiet-level clamp above, the landed loop (RZ 1.9 kOhm, CG 2 pF) read 39.4% typical, 43.3% slow, 28.6% fast and 0.01% slow_hot in the full sign-off run of attempt 4 above, against 69.7, 72.2, 60.9 and 13.1% before. Attempts, one tools/simdeck run of the agc bench each, and of the step bench at slow_hot (build/explore/s3, not kept):
@@ -195,4 +195,7 @@ With the VF pole and the quiet-level clamp above, the landed loop (RZ 1.9 kOhm, 
 At fast the ratio stays near 30% over a fivefold range of CG. With the integrator frozen (CG as an ideal 1 nF, charged to its working level) the envelope dips by 44 mV after the step and recovers with no overshoot (4.6%), so the overshoot is the integrator's charge from the dip, not a ringing of the proportional path. The dip comes from the feed-forward's transient mismatch against the VIC, whose sign differs between corners (the fourth attempt). Status: open (agc_stability in signoff/pending, fast only).
 
 ## Noise bench operating points with the clamp stack
-The noise bench finds the loop gate's hold source by bisection, 18 operating points from -470 V through 1 MOhm, which drive G far below its working level. With the clamp stack of the entry above, MCF and MCG were both off there and their middle node CX floated, so 2 to 4 of the 36 operating points failed at typical and slow, and the sign-off took the run as failed (full sign-off runs before commit 5d2d6ec and at it). Fix: MCXB, about 1 uA from CX to ground, which the clamp's current dwarfs. The noise bench at slow then ran every operating point (one tools/simdeck run), and the tuning bench at slow_hot read the same figures to 1 mV.
+The noise bench finds the loop gate's hold source by bisection, 18 operating points from -470 V through 1 MOhm, which drive G far from its working level. With the clamp stack of the entries above, some of these operating points, or the one before the transient, failed with the sign-off's gmin of 1e-11, and the sign-off took the run as failed: at typical and slow before commit 5d2d6ec, and at slow at that commit (full sign-off runs in the work tree). Attempts:
+1. MCXB, about 1 uA from the stack's middle node CX to ground, so that CX does not float while both clamps are off (commit 3474b4d): the noise bench then failed at fast instead, and the whole oscillator had no operating point at ff, -40 C, 3.6 V even with gmin 1e-12, in the trim bench at fast and in `make crossings`. Withdrawn at commit 6c34ee4, after which both crossings at ff, -40 C, 3.6 V converged with the sign-off's gmin.
+2. gmin 1e-12 on a .option line of the noise deck: every operating point converged at the four corners (one tools/simdeck run each), -105.0 dBc/Hz at typical as before. Kept.
+The trim bench also retries a failed operating point with gmin 1e-12 after 1e-10 now, as the crossings do.

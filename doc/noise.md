@@ -16,24 +16,24 @@ The bench builds the whole oscillator as in the top level (tank, drawn core from
 
 The per-device noise of `.noise` is read at f0. The extracted core's parallel devices are summed into groups named after the schematic devices with the same nets, and the shares are of the IP's own noise at the output. The hold resistors and the copy of the loads are left out by name, and their share (below 1e-6 %) is taken out of the input-referred density.
 
-Two checks come first. benches/blocks/noise_devices.sp puts one rppd, one rsil and one fully-on sg13_hv_nmos switch (as in trim_bank) across a test source at a time. Each gives 4kT/R within 1% at typ, slow and fast, positive and finite, so no device needs a correction term. The 1 GOhm resistor on each HBT's thermal node makes a noise that has no physical meaning, but it is below 1e-13 of the total and is left in. The ngspice 45 on this machine uses the Sparse solver unless `option klu` is given, and with KLU `.noise` stops with an error. The deck says `option sparse`, so a header that asks for KLU cannot void the run.
+Two checks come first. benches/blocks/noise_devices.sp puts one rppd, one rsil and one fully-on sg13_hv_nmos switch (as in trim_bank) across a test source at a time. Each gives 4kT/R within 1% at typ, slow and fast, positive and finite, so no device needs a correction term. The 1 GOhm resistor on each HBT's thermal node makes a noise that has no physical meaning, but it is below 1e-13 of the total and is left in. The ngspice 45 on this machine uses the Sparse solver unless `option klu` is given, and with KLU `.noise` stops with an error. The deck says `option sparse`, so a header that asks for KLU cannot void the run. The deck also sets gmin to 1e-12 on a .option line, because the bisection drives the loop gate far from its working level, and with the sign-off's 1e-11 some of those operating points failed at one corner or another (doc/failures.md).
 
 The estimate is of the noise across the tank at f0. The 2 kOhm of the VF pole in the top level is in the circuit, but its noise reaches the tank as frequency modulation at the offset, which `.noise` at f0 does not see. By hand, 4kTR of 2 kOhm at 27 C (5.8 nV/sqrt(Hz)) times the mean tuning gain at typical (383 MHz/V) gives -116 dBc/Hz at 1 MHz, which would move the typical figure by about 0.3 dB. The source resistance of whatever drives VF adds in the same way.
 
 ## Results
 
-The figures below are from `signoff sim signoff/boxwood.toml noise --corner typ` in the work tree at commit e391325 plus the change of the form above (tt, 27 C, 3.3 V, drawn core extracted with wiring capacitance only, the other blocks as schematics). No other corner was run outside the sign-off.
+The figures below are from the noise bench at typical in the whole sign-off run in the work tree at commit e1bc4fc (tt, 27 C, 3.3 V, drawn core extracted with wiring capacitance only, the other blocks as schematics). The same run gives -106.8 dBc/Hz at slow, -102.7 at fast and -105.3 at slow_hot.
 
 | Figure | Value |
 |---|---|
 | Phase noise at 1 MHz, estimate (noise.pn_1mhz_dbc) | -105.0 dBc/Hz |
 | Noise factor against the tank's own loss (noise.f_factor) | 43.4 |
-| Tank Q (noise.q_tank) and loaded Q (noise.q_loaded) | 9.81, 2.24 |
-| Peak differential swing, 45 to 55 ns (noise.swing_mv) | 402.7 mV |
-| Swing, 35 to 45 ns | 402.7 mV |
-| f0 of the linearised loop, and f of the transient | 2456.2 MHz, 2454.3 MHz |
-| Loss of the tank and loads | 9.62 mS |
-| Net conductance across the tank with the loop held | -0.006 mS |
+| Tank Q (noise.q_tank) and loaded Q (noise.q_loaded) | 9.81, 2.26 |
+| Peak differential swing, 45 to 55 ns (noise.swing_mv) | 405.1 mV |
+| Swing, 35 to 45 ns | 404.3 mV |
+| f0 of the linearised loop, and f of the transient | 2456.8 MHz, 2455.5 MHz |
+| Loss of the tank and loads | 9.55 mS |
+| Net conductance across the tank with the loop held | -0.079 mS |
 | Effective tank capacitance | 1.40 pF |
 
 The three largest contributors at f0 are the VIC's current splitters, whose collectors sit on the tank. The other splitter quad (xq2a to xq2d) follows with 16.5%, and the NIC pair halves (xq7a/b and xq8a/b) with 7.4% each.
