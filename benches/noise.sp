@@ -1,9 +1,12 @@
 boxwood noise bench: phase-noise estimate at 1 MHz from .noise of the linearised loop, code 4, mid-scale VF
 .include build/extracted/merged/vco_core.spice
 .include benches/bandgap_levels.spice
-* The loop gate's bisection below drives G far from its working level, where some operating
-* points failed with the sign-off's gmin of 1e-11 at one corner or another; 1e-12 converges at all four.
-.option gmin=1e-12
+* These options sit on a .option line because the reset in the control section drops what its
+* option command sets. The loop gate's bisection below drives G far from its working level, where
+* some operating points failed with the sign-off's gmin of 1e-11 at one corner or another; 1e-12
+* converges at all four. KLU has no noise analysis in ngspice 45; Sparse is its default, and is
+* named here so that a header asking for KLU cannot void the run.
+.option gmin=1e-12 sparse
 
 * DEVICE NOISE
 * benches/blocks/noise_devices.sp shows rppd, rsil and a fully-on sg13_hv_nmos switch giving
@@ -85,10 +88,6 @@ rholdr holdr xagcr.g 1e12
 iinr tanknr tankpr dc 0 ac 0
 
 .control
-* KLU has no noise analysis in ngspice 45; Sparse is its default, and is named here so
-* that a header asking for KLU cannot void the run.
-option sparse
-option method=gear reltol=1e-4 gmin=1e-11 itl1=1000
 alterparam bgtemp=$temp
 reset
 

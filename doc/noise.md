@@ -16,7 +16,7 @@ The bench builds the whole oscillator as in the top level (tank, drawn core from
 
 The per-device noise of `.noise` is read at f0. The extracted core's parallel devices are summed into groups named after the schematic devices with the same nets, and the shares are of the IP's own noise at the output. The hold resistors and the copy of the loads are left out by name, and their share (below 1e-6 %) is taken out of the input-referred density.
 
-Two checks come first. benches/blocks/noise_devices.sp puts one rppd, one rsil and one fully-on sg13_hv_nmos switch (as in trim_bank) across a test source at a time. Each gives 4kT/R within 1% at typ, slow and fast, positive and finite, so no device needs a correction term. The 1 GOhm resistor on each HBT's thermal node makes a noise that has no physical meaning, but it is below 1e-13 of the total and is left in. The ngspice 45 on this machine uses the Sparse solver unless `option klu` is given, and with KLU `.noise` stops with an error. The deck says `option sparse`, so a header that asks for KLU cannot void the run. The deck also sets gmin to 1e-12 on a .option line, because the bisection drives the loop gate far from its working level, and with the sign-off's 1e-11 some of those operating points failed at one corner or another (doc/failures.md).
+Two checks come first. benches/blocks/noise_devices.sp puts one rppd, one rsil and one fully-on sg13_hv_nmos switch (as in trim_bank) across a test source at a time. Each gives 4kT/R within 1% at typ, slow and fast, positive and finite, so no device needs a correction term. The 1 GOhm resistor on each HBT's thermal node makes a noise that has no physical meaning, but it is below 1e-13 of the total and is left in. The ngspice 45 on this machine uses the Sparse solver unless `option klu` is given, and with KLU `.noise` stops with an error. The deck names Sparse on a .option line (the control section's reset would drop an option command), so a header that asks for KLU cannot void the run. The same line sets gmin to 1e-12, because the bisection drives the loop gate far from its working level, and with the sign-off's 1e-11 some of those operating points failed at one corner or another (doc/failures.md).
 
 The estimate is of the noise across the tank at f0. The 2 kOhm of the VF pole in the top level is in the circuit, but its noise reaches the tank as frequency modulation at the offset, which `.noise` at f0 does not see. By hand, 4kTR of 2 kOhm at 27 C (5.8 nV/sqrt(Hz)) times the mean tuning gain at typical (383 MHz/V) gives -116 dBc/Hz at 1 MHz, which would move the typical figure by about 0.3 dB. The source resistance of whatever drives VF adds in the same way.
 
