@@ -196,6 +196,6 @@ At fast the ratio stays near 30% over a fivefold range of CG. With the integrato
 
 ## Noise bench operating points with the clamp stack
 The noise bench finds the loop gate's hold source by bisection, 18 operating points from -470 V through 1 MOhm, which drive G far from its working level. With the clamp stack of the entries above, some of these operating points, or the one before the transient, failed with the sign-off's gmin of 1e-11, and the sign-off took the run as failed: at typical and slow before commit 5d2d6ec, and at slow at that commit (full sign-off runs in the work tree). Attempts:
-1. MCXB, about 1 uA from the stack's middle node CX to ground, so that CX does not float while both clamps are off (commit 3474b4d): the noise bench then failed at fast instead, and the whole oscillator had no operating point at ff, -40 C, 3.6 V even with gmin 1e-12, in the trim bench at fast and in `make crossings`. Withdrawn at commit 6c34ee4, after which both crossings at ff, -40 C, 3.6 V converged with the sign-off's gmin.
+1. MCXB, about 1 uA from the stack's middle node CX to ground, so that CX does not float while both clamps are off (commit 3474b4d): the noise bench then failed at fast instead, and the whole oscillator had no operating point at ff, -40 C, 3.6 V, in the trim bench at fast with gmin 1e-11 and 1e-10 and in `make crossings` with 1e-11 and 1e-12. Withdrawn at commit 6c34ee4, after which both crossings at ff, -40 C, 3.6 V converged with the sign-off's gmin.
 2. gmin 1e-12 on a .option line of the noise deck: every operating point converged at the four corners (one tools/simdeck run each), -105.0 dBc/Hz at typical as before. Kept.
 The trim bench also retries a failed operating point with gmin 1e-12 after 1e-10 now, as the crossings do.
