@@ -55,7 +55,7 @@ XRVF vf vfi 0 rppd w=1e-6 l=7.7e-6 m=1 b=0
 XCVF vfi 0 cap_cmim w=26e-6 l=26e-6 m=1
 XCORE vcc tankp tankn vcp vcn nbias ens 0 vco_core
 XTUNE vcc vfi vref vcp vcn nbias pbias ens ensb 0 tune_ctrl
-XAGC vcc tankp tankn ct vfi vref pbias nbias ens ensb 0 agc
+XAGC vcc tankp tankn ct vfi vref nbias ens ensb 0 agc
 XTRIM tankp tankn t0 t1 t2 0 trim_bank
 XBUF vcc tankp tankn outp outn nbias ensf 0 out_buffer
 
@@ -80,7 +80,7 @@ RL1R lpr tankpr 2.36
 L2R ctr lnr 1.5n
 RL2R lnr tanknr 2.36
 XCTR tankpr tanknr cap_cmim w=25.1e-6 l=25.1e-6 m=1
-XAGCR vcc tankpr tanknr ctr vfi vref pbias nbias ens ensb 0 agc
+XAGCR vcc tankpr tanknr ctr vfi vref nbias ens ensb 0 agc
 XTRIMR tankpr tanknr t0 t1 t2 0 trim_bank
 XBUFR vcc tankpr tanknr outpr outnr nbias ensf 0 out_buffer
 vholdr holdr 0 0

@@ -24,7 +24,7 @@ XCVF VFI GND cap_cmim w=26e-6 l=26e-6 m=1
 * CORE AND CONTROL
 XCORE VCC TANKP TANKN VCP VCN NBIAS ENS GND vco_core
 XTUNE VCC VFI VREF VCP VCN NBIAS PBIAS ENS ENSB GND tune_ctrl
-XAGC VCC TANKP TANKN CT VFI VREF PBIAS NBIAS ENS ENSB GND agc
+XAGC VCC TANKP TANKN CT VFI VREF NBIAS ENS ENSB GND agc
 XTRIM TANKP TANKN TRIM0 TRIM1 TRIM2 GND trim_bank
 * The buffer switches on with the fast edge ENSF, ahead of the core
 XBUF VCC TANKP TANKN OUTP OUTN NBIAS ENSF GND out_buffer

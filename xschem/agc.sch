@@ -10,97 +10,58 @@ C {iopin.sym} -900 -560 0 0 {name=p3 lab=TANKN}
 C {iopin.sym} -900 -540 0 0 {name=p4 lab=CT}
 C {iopin.sym} -900 -520 0 0 {name=p5 lab=VF}
 C {iopin.sym} -900 -500 0 0 {name=p6 lab=VREF}
-C {iopin.sym} -900 -480 0 0 {name=p7 lab=PBIAS}
 C {iopin.sym} -900 -460 0 0 {name=p8 lab=NBIAS}
 C {iopin.sym} -900 -440 0 0 {name=p9 lab=ENS}
 C {iopin.sym} -900 -420 0 0 {name=p10 lab=ENSB}
 C {iopin.sym} -900 -400 0 0 {name=p11 lab=GND}
 T {PEAK DETECTOR} -60 -160 0 0 0.4 0.4 {}
-T {0.5 pF hold, 100 uA decay, so PK follows the envelope within a cycle or two} -60 -130 0 0 0.25 0.25 {}
+T {0.5 pF hold, 100 uA decay from ND, so PK follows the envelope within a cycle or two; decay and replica stay on in standby, so PK and PR track the tank common mode as EN switches} -60 -130 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VCC}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=KD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=TANKP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=PK}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=GND}
 C {sg13g2_pr/npn13G2.sym} 150 0 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 170 -30 0 1 {name=l5 lab=VCC}
+C {lab_pin.sym} 170 -30 0 1 {name=l5 lab=KD}
 C {lab_pin.sym} 130 0 0 0 {name=l6 lab=TANKN}
 C {lab_pin.sym} 170 30 0 1 {name=l7 lab=PK}
 C {lab_pin.sym} 170 0 0 1 {name=l8 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 250 100 0 0 {name=CH model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 70 0 0 {name=l9 lab=PK}
 C {lab_pin.sym} 250 130 0 0 {name=l10 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 150 0 0 {name=MSK l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 120 0 1 {name=l11 lab=PK}
-C {lab_pin.sym} -20 150 0 0 {name=l12 lab=ENS}
-C {lab_pin.sym} 20 180 0 1 {name=l13 lab=NK}
-C {lab_pin.sym} 20 150 0 1 {name=l14 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MNK l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l15 lab=NK}
-C {lab_pin.sym} -20 250 0 0 {name=l16 lab=NBIAS}
+C {lab_pin.sym} 20 220 0 1 {name=l15 lab=PKA}
+C {lab_pin.sym} -20 250 0 0 {name=l16 lab=ND}
 C {lab_pin.sym} 20 280 0 1 {name=l17 lab=GND}
 C {lab_pin.sym} 20 250 0 1 {name=l18 lab=GND}
 T {SET POINT} 400 -360 0 0 0.4 0.4 {}
-T {21 uA into the 10 kOhm common-mode tap: PR sits about 0.2 V above the tank common mode less one Vbe} 400 -330 0 0 0.25 0.25 {}
-T {RT lifts PRA 0.1 V above PR, the threshold of the fast attack} 400 -300 0 0 0.25 0.25 {}
+T {VSET = 100 uA x RTS = VREF x RTS / RS x 4: the swing set point hangs on VREF and an rppd ratio} 400 -330 0 0 0.25 0.25 {}
+T {QR copies one detector HBT at its mean current from the tank common mode; RTA puts the attack 0.1 V above VSET} 400 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RCM1 w=0.5e-6 l=38e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l19 lab=TANKP}
 C {lab_pin.sym} 400 30 0 0 {name=l20 lab=CM}
 C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=RCM2 w=0.5e-6 l=38e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 -30 0 0 {name=l21 lab=TANKN}
 C {lab_pin.sym} 480 30 0 0 {name=l22 lab=CM}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -250 0 0 {name=MPO l=1u w=8.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -280 0 1 {name=l23 lab=VCC}
-C {lab_pin.sym} 580 -250 0 0 {name=l24 lab=PBIAS}
-C {lab_pin.sym} 620 -220 0 1 {name=l25 lab=PO}
-C {lab_pin.sym} 620 -250 0 1 {name=l26 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -150 0 0 {name=MPS l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -180 0 1 {name=l27 lab=PO}
-C {lab_pin.sym} 580 -150 0 0 {name=l28 lab=ENSB}
-C {lab_pin.sym} 620 -120 0 1 {name=l29 lab=CMA}
-C {lab_pin.sym} 620 -150 0 1 {name=l30 lab=VCC}
-C {sg13g2_pr/rppd.sym} 700 -80 0 0 {name=RT w=0.5e-6 l=9.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 -110 0 0 {name=l31 lab=CMA}
-C {lab_pin.sym} 700 -50 0 0 {name=l32 lab=CM}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=VCC}
+C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=KR}
 C {lab_pin.sym} 580 0 0 0 {name=l34 lab=CM}
 C {lab_pin.sym} 620 30 0 1 {name=l35 lab=PR}
 C {lab_pin.sym} 620 0 0 1 {name=l36 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=MSR l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 120 0 1 {name=l37 lab=PR}
-C {lab_pin.sym} 580 150 0 0 {name=l38 lab=ENS}
-C {lab_pin.sym} 620 180 0 1 {name=l39 lab=NR}
-C {lab_pin.sym} 620 150 0 1 {name=l40 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 250 0 0 {name=MNR l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 220 0 1 {name=l41 lab=NR}
-C {lab_pin.sym} 580 250 0 0 {name=l42 lab=NBIAS}
+C {lab_pin.sym} 620 220 0 1 {name=l41 lab=PR}
+C {lab_pin.sym} 580 250 0 0 {name=l42 lab=ND}
 C {lab_pin.sym} 620 280 0 1 {name=l43 lab=GND}
 C {lab_pin.sym} 620 250 0 1 {name=l44 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 850 0 0 0 {name=QRA model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 870 -30 0 1 {name=l45 lab=VCC}
-C {lab_pin.sym} 830 0 0 0 {name=l46 lab=CMA}
-C {lab_pin.sym} 870 30 0 1 {name=l47 lab=PRA}
-C {lab_pin.sym} 870 0 0 1 {name=l48 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 850 150 0 0 {name=MSRA l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 870 120 0 1 {name=l49 lab=PRA}
-C {lab_pin.sym} 830 150 0 0 {name=l50 lab=ENS}
-C {lab_pin.sym} 870 180 0 1 {name=l51 lab=NRA}
-C {lab_pin.sym} 870 150 0 1 {name=l52 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 850 250 0 0 {name=MNRA l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 870 220 0 1 {name=l53 lab=NRA}
-C {lab_pin.sym} 830 250 0 0 {name=l54 lab=NBIAS}
-C {lab_pin.sym} 870 280 0 1 {name=l55 lab=GND}
-C {lab_pin.sym} 870 250 0 1 {name=l56 lab=GND}
 T {ERROR TRANSCONDUCTOR} -60 330 0 0 0.4 0.4 {}
 T {0.4 kOhm degeneration and 200 uA: the loop's gain, with RZ and CG for its zero} -60 360 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 500 0 0 {name=QE1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 470 0 1 {name=l57 lab=C1N}
-C {lab_pin.sym} -20 500 0 0 {name=l58 lab=PK}
+C {lab_pin.sym} 20 470 0 1 {name=l57 lab=CE1}
+C {lab_pin.sym} -20 500 0 0 {name=l58 lab=PKS}
 C {lab_pin.sym} 20 530 0 1 {name=l59 lab=E1}
 C {lab_pin.sym} 20 500 0 1 {name=l60 lab=GND}
 C {sg13g2_pr/npn13G2.sym} 300 500 0 0 {name=QE2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 470 0 1 {name=l61 lab=M3}
+C {lab_pin.sym} 320 470 0 1 {name=l61 lab=CE2}
 C {lab_pin.sym} 280 500 0 0 {name=l62 lab=PR}
 C {lab_pin.sym} 320 530 0 1 {name=l63 lab=E2}
 C {lab_pin.sym} 320 500 0 1 {name=l64 lab=GND}
@@ -156,16 +117,98 @@ C {lab_pin.sym} -280 1170 0 1 {name=l101 lab=M5}
 C {lab_pin.sym} -320 1200 0 0 {name=l102 lab=ENSB}
 C {lab_pin.sym} -280 1230 0 1 {name=l103 lab=GND}
 C {lab_pin.sym} -280 1200 0 1 {name=l104 lab=GND}
+C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=RTS w=1e-6 l=6.4e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 220 0 0 {name=ls1 lab=PK}
+C {lab_pin.sym} 300 280 0 0 {name=ls2 lab=PKS}
+C {sg13g2_pr/rppd.sym} 300 350 0 0 {name=RTA w=1e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 320 0 0 {name=ls3 lab=PKS}
+C {lab_pin.sym} 300 380 0 0 {name=ls4 lab=PKA}
+T {SET-POINT CURRENT} 400 400 0 0 0.4 0.4 {}
+T {VREF over RS, 25 uA, copied 1:4 into the detector decay and 1:2 into the replica; always on, so the set point holds through standby} 400 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 550 0 0 {name=MVA l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 520 0 1 {name=ls5 lab=PSET}
+C {lab_pin.sym} 430 550 0 0 {name=ls6 lab=VREF}
+C {lab_pin.sym} 470 580 0 1 {name=ls7 lab=TS}
+C {lab_pin.sym} 470 550 0 1 {name=ls8 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 550 0 0 {name=MVB l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 670 520 0 1 {name=ls9 lab=OS}
+C {lab_pin.sym} 630 550 0 0 {name=ls10 lab=SS}
+C {lab_pin.sym} 670 580 0 1 {name=ls11 lab=TS}
+C {lab_pin.sym} 670 550 0 1 {name=ls12 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 450 480 0 0 {name=MLA l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 450 0 1 {name=ls13 lab=VCC}
+C {lab_pin.sym} 430 480 0 0 {name=ls14 lab=OS}
+C {lab_pin.sym} 470 510 0 1 {name=ls15 lab=PSET}
+C {lab_pin.sym} 470 480 0 1 {name=ls16 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 650 480 0 0 {name=MLB l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 670 450 0 1 {name=ls17 lab=VCC}
+C {lab_pin.sym} 630 480 0 0 {name=ls18 lab=OS}
+C {lab_pin.sym} 670 510 0 1 {name=ls19 lab=OS}
+C {lab_pin.sym} 670 480 0 1 {name=ls20 lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 550 650 0 0 {name=MTS l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 620 0 1 {name=ls21 lab=TS}
+C {lab_pin.sym} 530 650 0 0 {name=ls22 lab=NBIAS}
+C {lab_pin.sym} 570 680 0 1 {name=ls23 lab=GND}
+C {lab_pin.sym} 570 650 0 1 {name=ls24 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 800 500 0 0 {name=CS model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 470 0 0 {name=ls25 lab=VCC}
+C {lab_pin.sym} 800 530 0 0 {name=ls26 lab=PSET}
+T {1 pF on PSET: the V-to-I rang at 0.15 pF} 800 560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 480 0 0 {name=MV l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 450 0 1 {name=ls27 lab=VCC}
+C {lab_pin.sym} 880 480 0 0 {name=ls28 lab=PSET}
+C {lab_pin.sym} 920 510 0 1 {name=ls29 lab=SS}
+C {lab_pin.sym} 920 480 0 1 {name=ls30 lab=VCC}
+C {sg13g2_pr/rppd.sym} 920 600 0 0 {name=RS w=0.5e-6 l=138e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 920 570 0 0 {name=ls31 lab=SS}
+C {lab_pin.sym} 920 630 0 0 {name=ls32 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 480 0 0 {name=MVC l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 450 0 1 {name=ls33 lab=VCC}
+C {lab_pin.sym} 980 480 0 0 {name=ls34 lab=PSET}
+C {lab_pin.sym} 1020 510 0 1 {name=ls35 lab=ND}
+C {lab_pin.sym} 1020 480 0 1 {name=ls36 lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MND l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 1 {name=ls37 lab=ND}
+C {lab_pin.sym} 980 600 0 0 {name=ls38 lab=ND}
+C {lab_pin.sym} 1020 630 0 1 {name=ls39 lab=GND}
+C {lab_pin.sym} 1020 600 0 1 {name=ls40 lab=GND}
+T {Collector drops of 0.3 V on the detector and its replica, decoupled so the charging pulse comes from CKD} -60 -100 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 80 -250 0 0 {name=RKD w=1e-6 l=11e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 80 -280 0 0 {name=lk1 lab=VCC}
+C {lab_pin.sym} 80 -220 0 0 {name=lk2 lab=KD}
+C {sg13g2_pr/cap_cmim.sym} 180 -250 0 0 {name=CKD model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 180 -280 0 0 {name=lk3 lab=KD}
+C {lab_pin.sym} 180 -220 0 0 {name=lk4 lab=GND}
+C {sg13g2_pr/rppd.sym} 700 -250 0 0 {name=RKR w=0.5e-6 l=11e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -280 0 0 {name=lk5 lab=VCC}
+C {lab_pin.sym} 700 -220 0 0 {name=lk6 lab=KR}
+C {sg13g2_pr/cap_cmim.sym} 700 80 0 0 {name=CHR model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 50 0 0 {name=lh1 lab=PR}
+C {lab_pin.sym} 700 110 0 0 {name=lh2 lab=GND}
+T {CHR is half of CH for half the current, so PR falls with PK when the tank common mode drops at EN} 700 140 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=CKR model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -280 0 0 {name=lk7 lab=KR}
+C {lab_pin.sym} 800 -220 0 0 {name=lk8 lab=GND}
+C {sg13g2_pr/rppd.sym} -150 430 0 0 {name=RCE1 w=1e-6 l=9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -150 400 0 0 {name=lk9 lab=CE1}
+C {lab_pin.sym} -150 460 0 0 {name=lk10 lab=C1N}
+C {sg13g2_pr/rppd.sym} 450 430 0 0 {name=RCE2 w=1e-6 l=9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 400 0 0 {name=lk11 lab=CE2}
+C {lab_pin.sym} 450 460 0 0 {name=lk12 lab=M3}
+C {sg13g2_pr/rppd.sym} 1500 30 0 0 {name=RCA2 w=1e-6 l=7e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 0 0 0 {name=lk13 lab=CA2}
+C {lab_pin.sym} 1500 60 0 0 {name=lk14 lab=AD}
+T {RCE1, RCE2 and RCA2 keep the error and attack pairs under 1.5 V when the tank common mode falls at EN} -60 390 0 0 0.25 0.25 {}
 T {FAST ATTACK} 1100 -160 0 0 0.4 0.4 {}
-T {above 0.55 V peak QA1 adds up to 200 uA to the pull-down of G, before the integrator has moved} 1100 -130 0 0 0.25 0.25 {}
+T {past VSET + 0.1 V QA1 adds up to 200 uA to the pull-down of G, before the integrator has moved} 1100 -130 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 1100 0 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1120 -30 0 1 {name=l105 lab=C1N}
-C {lab_pin.sym} 1080 0 0 0 {name=l106 lab=PK}
+C {lab_pin.sym} 1080 0 0 0 {name=l106 lab=PKA}
 C {lab_pin.sym} 1120 30 0 1 {name=l107 lab=EA1}
 C {lab_pin.sym} 1120 0 0 1 {name=l108 lab=GND}
 C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1420 -30 0 1 {name=l109 lab=AD}
-C {lab_pin.sym} 1380 0 0 0 {name=l110 lab=PRA}
+C {lab_pin.sym} 1420 -30 0 1 {name=l109 lab=CA2}
+C {lab_pin.sym} 1380 0 0 0 {name=l110 lab=PR}
 C {lab_pin.sym} 1420 30 0 1 {name=l111 lab=EA2}
 C {lab_pin.sym} 1420 0 0 1 {name=l112 lab=GND}
 C {sg13g2_pr/rppd.sym} 1200 100 0 0 {name=RA1 w=1e-6 l=1e-6 model=rppd body=GND spiceprefix=X b=0 m=1}

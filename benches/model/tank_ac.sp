@@ -33,7 +33,7 @@ XCORE VCC CP CN VCP VCN NBIAS ENS 0 vco_core
 XTUNE VCC VF VREF VCP VCN NBIAS PBIAS ENS ENSB 0 tune_ctrl
 vagcp TANKP AP 0
 vagcn TANKN AN 0
-XAGC VCC AP AN CT VF VREF PBIAS NBIAS ENS ENSB 0 agc
+XAGC VCC AP AN CT VF VREF NBIAS ENS ENSB 0 agc
 vbufp TANKP BP 0
 vbufn TANKN BN 0
 XBUF VCC BP BN OUTP OUTN NBIAS ENS 0 out_buffer

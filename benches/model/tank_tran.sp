@@ -33,12 +33,12 @@ XCORE VCC CP CN VCP VCN NBIAS ENS 0 vco_core
 XTUNE VCC VF VREF VCP VCN NBIAS PBIAS ENS ENSB 0 tune_ctrl
 vagcp TANKP AP 0
 vagcn TANKN AN 0
-XAGC VCC AP AN CT VF VREF PBIAS NBIAS ENS ENSB 0 agc
+XAGC VCC AP AN CT VF VREF NBIAS ENS ENSB 0 agc
 vbufp TANKP BP 0
 vbufn TANKN BN 0
 XBUF VCC BP BN OUTP OUTN NBIAS ENS 0 out_buffer
 
-.save v(xagc.pk) v(xagc.pr) v(tankp) v(tankn) i(vcorep) i(vcoren) i(vagcp) i(vagcn) i(vbufp) i(vbufn)
+.save v(xagc.pks) v(xagc.pr) v(tankp) v(tankn) i(vcorep) i(vcoren) i(vagcp) i(vagcn) i(vbufp) i(vbufn)
 .control
 option gmin=1e-11
 foreach vf 1.2 1.4 1.6 1.8 2.0 2.2 2.4
@@ -67,7 +67,7 @@ foreach vf 1.2 1.4 1.6 1.8 2.0 2.2 2.4
   meas tran bufs integ x from=6n to=10n
   let x = ibuf*c
   meas tran bufc integ x from=6n to=10n
-  let x = v(xagc.pk) - v(xagc.pr)
+  let x = v(xagc.pks) - v(xagc.pr)
   meas tran detector avg x from=6n to=10n
   echo "harmonic $vf $&vs $&vc $&cores $&corec $&agcs $&agcc $&bufs $&bufc $&detector"
   destroy all
