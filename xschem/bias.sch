@@ -87,12 +87,13 @@ C {lab_pin.sym} -340 70 0 0 {name=l35 lab=PD}
 C {lab_pin.sym} -380 100 0 0 {name=l36 lab=VREF}
 C {lab_pin.sym} -340 130 0 0 {name=l37 lab=C2}
 C {lab_pin.sym} -340 100 0 0 {name=l38 lab=GND}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 100 0 0 {name=MP2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MP1 and MP2 at 12u source more than Q1 can draw with VB high at 3.0 V, 85 C and bcs. At 8u the cell could rest there, both HBTs saturated and VREF near VCC} -240 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 100 0 0 {name=MP2 l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 70 0 0 {name=l39 lab=VCC}
 C {lab_pin.sym} -220 100 0 0 {name=l40 lab=PD}
 C {lab_pin.sym} -180 130 0 0 {name=l41 lab=PD}
 C {lab_pin.sym} -180 100 0 0 {name=l42 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} -60 100 0 0 {name=MP1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -60 100 0 0 {name=MP1 l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 70 0 0 {name=l43 lab=VCC}
 C {lab_pin.sym} -80 100 0 0 {name=l44 lab=PD}
 C {lab_pin.sym} -40 130 0 0 {name=l45 lab=X}
@@ -111,14 +112,14 @@ C {lab_pin.sym} 260 230 0 0 {name=l52 lab=VB}
 C {sg13g2_pr/rppd.sym} 260 320 0 0 {name=RB w=1u l=45.88u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 290 0 0 {name=l53 lab=VB}
 C {lab_pin.sym} 260 350 0 0 {name=l54 lab=GND}
-T {Miller cap sets the dominant pole at X, RZ moves its zero to the left half plane} 320 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 380 100 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 380 70 0 0 {name=l55 lab=X}
-C {lab_pin.sym} 380 130 0 0 {name=l56 lab=CZ}
-C {sg13g2_pr/rppd.sym} 380 220 0 0 {name=RZ w=1u l=12u model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 380 190 0 0 {name=l111 lab=CZ}
-C {lab_pin.sym} 380 250 0 0 {name=l112 lab=VREF}
-T {CC of 1.35 pF puts the crossover at 6 to 9.5 MHz with at least 66 degrees of phase margin. The tune_ctrl bases draw 1 to 2 uA from VREF, moving with VF, and 5 pF took 100 ns to recover from that step} 320 270 0 0 0.25 0.25 {}
+T {CC feeds VREF's current back through Q1 and MC1 into X, so X is tied to VCC by CX and MO's gate and not to VREF, and a fast supply step leaves MO's current where it was. A Miller capacitor from X to VREF tied X to VREF instead, and VREF followed a 1 ns VCC step by 3.8%} 320 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 380 100 0 0 {name=CC model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} 380 70 0 0 {name=l55 lab=E1}
+C {lab_pin.sym} 380 130 0 0 {name=l56 lab=VREF}
+C {sg13g2_pr/cap_cmim.sym} 380 220 0 0 {name=CX model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 380 190 0 0 {name=l113 lab=X}
+C {lab_pin.sym} 380 250 0 0 {name=l114 lab=VCC}
+T {CC of 3.0 pF crosses over at 39 to 54 MHz with 67 to 70 degrees of phase margin, loop broken at MO's drain} 320 270 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 480 100 0 0 {name=CO model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 480 70 0 0 {name=l57 lab=VREF}
 C {lab_pin.sym} 480 130 0 0 {name=l58 lab=GND}
@@ -135,7 +136,7 @@ C {lab_pin.sym} -380 590 0 0 {name=l63 lab=SN}
 C {lab_pin.sym} -420 620 0 0 {name=l64 lab=VCC}
 C {lab_pin.sym} -380 650 0 0 {name=l65 lab=GND}
 C {lab_pin.sym} -380 620 0 0 {name=l66 lab=GND}
-C {sg13g2_pr/sg13_hv_pmos.sym} -240 620 0 0 {name=MS3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -240 620 0 0 {name=MS3 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 590 0 0 {name=l67 lab=VCC}
 C {lab_pin.sym} -260 620 0 0 {name=l68 lab=SN}
 C {lab_pin.sym} -220 650 0 0 {name=l69 lab=VREF}
