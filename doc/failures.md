@@ -199,3 +199,36 @@ The noise bench finds the loop gate's hold source by bisection, 18 operating poi
 1. MCXB, about 1 uA from the stack's middle node CX to ground, so that CX does not float while both clamps are off (commit 3474b4d): the noise bench then failed at fast instead, and the whole oscillator had no operating point at ff, -40 C, 3.6 V, in the trim bench at fast with gmin 1e-11 and 1e-10 and in `make crossings` with 1e-11 and 1e-12. Withdrawn at commit 6c34ee4, after which both crossings at ff, -40 C, 3.6 V converged with the sign-off's gmin.
 2. gmin 1e-12 on a .option line of the noise deck: every operating point converged at the four corners (one tools/simdeck run each), -105.0 dBc/Hz at typical as before. Kept.
 The trim bench also retries a failed operating point with gmin 1e-12 after 1e-10 now, as the crossings do.
+
+## VREF follows fast supply steps
+At slow_hot, code 0, VF = 1.2 V, a 100 mV VCC step in 1 ns moved VREF by 3.3% and the frequency by +16 MHz (design review, C10). The Miller capacitor CC held MO's gate X to VREF, so when VCC stepped MO's gate stood still while its source moved, and MO put the extra current of 100 mV more Vsg into VREF until the loop caught up. VREF's supply rejection was 0 dB near 10 MHz. The bias block alone (benches/blocks/bias_supply_step.sp) read 3.8 to 4.1% at every corner in the table below.
+
+The attempts were copies of the bias netlist in build/explore (not kept), each run through the block bench and an AC deck that breaks the loop at MO's drain (Middlebrook's voltage and current injection, so every path through VREF is in the loop):
+1. CC from VREF to Q1's emitter E1 through RZ, and CX (20 um) from X to VCC: 0.08% at slow_hot and fast, but 22 degrees of phase margin.
+2. The same without CX: the loop oscillated.
+3. RZ removed, CC 30, 45 and 60 um against CX 10, 20 and 30 um at slow_hot: the margin grows with CC and falls with CX. CC 45 um with CX 10 um gave 69 degrees at 39 MHz and 0.08%.
+4. The third with MS3 as it was (1 um): refstart settled in 150 to 315 ns in place of 44 to 77 ns, because MS3 charges the extra 3 pF against the divider's current. MS3 at 8 um settled in 74 to 96 ns, but the 1 us ramp at ss, 85 C, 3.0 V, bcs then ended with VREF at 2.76 V.
+5. That rest state was already in the circuit of e183d4f: its refstart ends at 2.76 V after the 2 us ramp at tt and ss, 85 C, 3.0 V, bcs. With VB high, Q1 draws more through R1 than the 8 um mirror can source at 3.0 V, so X stays low and MO stays on, with both HBTs saturated. Started in that state at 85 C with bcs, the cell stayed there with MP1 and MP2 at 8 um and left it with 12 and 16 um at every supply from 2.5 to 3.0 V. 12 um moves the settled VREF by -0.3 to -1.1 mV, 16 um by -0.4 to -1.6 mV.
+
+Fix (commit 88d1e29): CC 45 x 45 um from VREF to E1, so VREF's current returns through Q1 and MC1 into X, CX 10 x 10 um from X to VCC, RZ removed, MP1 and MP2 12 um wide, MS3 4 um wide. X now follows VCC, and MO's current stays put through the step. The settled VREF moved by -0.25 to -1.13 mV over the 18 points of benches/bandgap_levels.spice (commit dcc138f). refstart settled in 77 to 145 ns at all 28 combinations of tt, ss and ff, -40 and 85 C, 3.0 and 3.6 V and wcs and bcs passives, with no rest state.
+
+| Corner | vref_step_pct before | after | loop crossover | phase margin | refstart before | after | 20 uA load step, dip before | after |
+|---|---|---|---|---|---|---|---|---|
+| typ | 3.94% | 0.091% | 47 MHz | 70 deg | 44 ns | 91 ns | 51.8 mV | 14.4 mV |
+| slow | 4.02% | 0.094% | 51 MHz | 70 deg | 57 ns | 103 ns | 49.4 mV | 13.7 mV |
+| fast | 3.87% | 0.089% | 44 MHz | 68 deg | 77 ns | 83 ns | 52.8 mV | 14.7 mV |
+| slow_hot | 3.85% | 0.087% | 39 MHz | 69 deg | 77 ns | 145 ns | 61.6 mV | 17.1 mV |
+| ss, 85 C, 3.0 V, bcs | 3.83% | 0.091% | 42 MHz | 67 deg | | | | |
+| ff, -40 C, 3.6 V, wcs | 4.08% | 0.093% | 54 MHz | 70 deg | | | | |
+
+The load step of benches/blocks/bias_step.sp recovers with no overshoot at the four corners, before and after. With a 90 kOhm load on VREF in place of 1 MOhm, the block bench reads 0.091% at slow_hot. Commands, one thread each: `tools/simdeck CORNER benches/blocks/bias_supply_step.sp`, `tools/simdeck CORNER benches/refstart.sp` and `tools/simdeck CORNER benches/blocks/bias_step.sp` at commit dcc138f, and the same decks on the netlist of e183d4f for the figures before.
+
+The whole oscillator (benches/supply_step.sp, VCC up at 40 ns and back at 80 ns, frequency over 4 cycles, `POST='tclsh benches/post/supply_step.tcl' tools/simdeck CORNER benches/supply_step.sp RUNDIR code=C vf=V`, and `signoff sim signoff/boxwood.toml supply_step` at commit 3c3300b for the two rows):
+
+| Point | mhz_per_v before | after | swing_min_mv before | after | vref_excursion_pct before | after |
+|---|---|---|---|---|---|---|
+| slow_hot, code 0, VF = 1.2 V | 232.5 | 66.9 | 342 | 366 | 4.34 | 0.23 |
+| fast, code 7, VF = 2.4 V | 181.7 | 12.4 | 313 | 314 | 4.42 | 0.21 |
+| fast, code 0, VF = 1.2 V | 360.4 | 66.8 | 303 | 325 | 4.42 | 0.21 |
+
+Status: the pushing row is met at code 7 and missed at code 0, VF = 1.2 V, where the rest is not VREF's. With VREF held by an ideal source in the deck (a diagnosis only) the runs read 67.3 MHz/V at slow_hot and 64.8 at fast, and holding PBIAS to VCC or NBIAS to its level as well changed nothing. With the nodes saved at slow_hot, tune_ctrl's VCP - VCN moved by under 1 mV, while the agc's shunt gates GF and G swung by about 30 mV against the tank common mode with a period near 30 ns after each step, and were already drifting that way before it. Only VF = 1.2 V uses the feed-forward shunt, so the agc's supply path is the next place to look (supply_step_pushing in signoff/pending).
