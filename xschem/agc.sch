@@ -145,15 +145,13 @@ C {lab_pin.sym} 670 450 0 1 {name=ls17 lab=VCC}
 C {lab_pin.sym} 630 480 0 0 {name=ls18 lab=OS}
 C {lab_pin.sym} 670 510 0 1 {name=ls19 lab=OS}
 C {lab_pin.sym} 670 480 0 1 {name=ls20 lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 550 650 0 0 {name=MTS l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 570 620 0 1 {name=ls21 lab=TS}
-C {lab_pin.sym} 530 650 0 0 {name=ls22 lab=NBIAS}
-C {lab_pin.sym} 570 680 0 1 {name=ls23 lab=GND}
-C {lab_pin.sym} 570 650 0 1 {name=ls24 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 800 500 0 0 {name=CS model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 570 650 0 0 {name=RTT w=0.5e-6 l=38e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 570 620 0 0 {name=lt1 lab=TS}
+C {lab_pin.sym} 570 680 0 0 {name=lt2 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 800 500 0 0 {name=CS model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 470 0 0 {name=ls25 lab=VCC}
 C {lab_pin.sym} 800 530 0 0 {name=ls26 lab=PSET}
-T {1 pF on PSET: the V-to-I rang at 0.15 pF} 800 560 0 0 0.25 0.25 {}
+T {0.4 pF on PSET holds the loop under the pole of RS; 0.15 pF rang. The tail is a resistor, so the set point comes up with VREF, ahead of NBIAS} 800 560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 480 0 0 {name=MV l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 450 0 1 {name=ls27 lab=VCC}
 C {lab_pin.sym} 880 480 0 0 {name=ls28 lab=PSET}
@@ -232,7 +230,7 @@ C {lab_pin.sym} 1270 320 0 1 {name=l125 lab=NA}
 C {lab_pin.sym} 1230 350 0 0 {name=l126 lab=NBIAS}
 C {lab_pin.sym} 1270 380 0 1 {name=l127 lab=GND}
 C {lab_pin.sym} 1270 350 0 1 {name=l128 lab=GND}
-T {PI AND RESET} 1100 500 0 0 0.4 0.4 {}
+T {PI AND HOLD} 1100 500 0 0 0.4 0.4 {}
 T {CG returns to CT, so G steps with the tank common mode when EN rises} 1100 530 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1100 650 0 0 {name=RZ w=0.5e-6 l=1.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 620 0 0 {name=l129 lab=G}
@@ -240,17 +238,7 @@ C {lab_pin.sym} 1100 680 0 0 {name=l130 lab=GZ}
 C {sg13g2_pr/cap_cmim.sym} 1100 800 0 0 {name=CG model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 770 0 0 {name=l131 lab=GZ}
 C {lab_pin.sym} 1100 830 0 0 {name=l132 lab=CT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 650 0 0 {name=MRSTN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 620 0 1 {name=l133 lab=G}
-C {lab_pin.sym} 1280 650 0 0 {name=l134 lab=ENSB}
-C {lab_pin.sym} 1320 680 0 1 {name=l135 lab=GON}
-C {lab_pin.sym} 1320 650 0 1 {name=l136 lab=GND}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1450 650 0 0 {name=MRSTP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1470 620 0 1 {name=l137 lab=GON}
-C {lab_pin.sym} 1430 650 0 0 {name=l138 lab=ENS}
-C {lab_pin.sym} 1470 680 0 1 {name=l139 lab=G}
-C {lab_pin.sym} 1470 650 0 1 {name=l140 lab=VCC}
-T {GON is MSL at its turn-on, from CT: G resets there while EN is low and never rises above it} 1300 760 0 0 0.25 0.25 {}
+T {GON is MSL at its turn-on, from CT, and MCL caps G near it. While EN is low the mirrors are off and CG holds G at its last working level against CT, so a wake-up starts where the loop worked; after a power-up with EN low G starts at the cap} 1300 760 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 900 0 0 {name=MON l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 870 0 1 {name=l141 lab=CT}
 C {lab_pin.sym} 1280 900 0 0 {name=l142 lab=GON}
@@ -331,22 +319,28 @@ T {MCF and MCG in series conduct only when G is over both, and MCL still caps G 
 C {sg13g2_pr/rppd.sym} 1600 1050 0 0 {name=RGO w=0.5e-6 l=4.8e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1020 0 0 {name=l195 lab=GONB}
 C {lab_pin.sym} 1600 1080 0 0 {name=l196 lab=GONC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1400 0 0 {name=MCF l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1400 0 0 {name=MCF l=0.45u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 1 {name=l197 lab=G}
 C {lab_pin.sym} 1480 1400 0 0 {name=l198 lab=GFB}
 C {lab_pin.sym} 1520 1430 0 1 {name=l199 lab=CX}
 C {lab_pin.sym} 1520 1400 0 1 {name=l200 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1550 0 0 {name=MCG l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1550 0 0 {name=MCG l=0.45u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1520 0 1 {name=l201 lab=CX}
 C {lab_pin.sym} 1480 1550 0 0 {name=l202 lab=GONC}
 C {lab_pin.sym} 1520 1580 0 1 {name=l203 lab=CFD}
 C {lab_pin.sym} 1520 1550 0 1 {name=l204 lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1700 0 0 {name=MCFS l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1700 0 0 {name=MCFS l=0.45u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1670 0 1 {name=l205 lab=CFD}
 C {lab_pin.sym} 1480 1700 0 0 {name=l206 lab=ENS}
 C {lab_pin.sym} 1520 1730 0 1 {name=l207 lab=GND}
 C {lab_pin.sym} 1520 1700 0 1 {name=l208 lab=GND}
-T {open while EN is low, so the reset alone sets G} 1560 1700 0 0 0.25 0.25 {}
+T {open while EN is low, so CG alone holds G} 1560 1700 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1850 0 0 {name=MRW l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1820 0 1 {name=lw1 lab=GON}
+C {lab_pin.sym} 1280 1850 0 0 {name=lw2 lab=ENS}
+C {lab_pin.sym} 1320 1880 0 1 {name=lw3 lab=G}
+C {lab_pin.sym} 1320 1850 0 1 {name=lw4 lab=VCC}
+T {MRW, about 0.5 MOhm while EN is low, gives G a DC level and draws it to GON over microseconds, so a short standby keeps the held level} 1300 1920 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 400 0 0 {name=MFD l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 370 0 1 {name=l209 lab=GF}
 C {lab_pin.sym} 2680 400 0 0 {name=l210 lab=GFB}

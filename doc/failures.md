@@ -232,3 +232,29 @@ The whole oscillator (benches/supply_step.sp, VCC up at 40 ns and back at 80 ns,
 | fast, code 0, VF = 1.2 V | 360.4 | 66.8 | 303 | 325 | 4.42 | 0.21 |
 
 Status: the pushing row is met at code 7 and missed at code 0, VF = 1.2 V, where the rest is not VREF's. With VREF held by an ideal source in the deck (a diagnosis only) the runs read 67.3 MHz/V at slow_hot and 64.8 at fast, and holding PBIAS to VCC or NBIAS to its level as well changed nothing. With the nodes saved at slow_hot, tune_ctrl's VCP - VCN moved by under 1 mV, while the agc's shunt gates GF and G swung by about 30 mV against the tank common mode with a period near 30 ns after each step, and were already drifting that way before it. Only VF = 1.2 V uses the feed-forward shunt, so the agc's supply path is the next place to look (supply_step_pushing in signoff/pending).
+
+## Swing set point followed IBIAS and the resistor corner
+The loop compared the detector's hold node PK with a replica PR whose base sat on the tank's common-mode tap lifted by 21 uA of PBIAS into 10 kOhm of rppd. The set point was a mirrored current into a resistor, so the swing followed IBIAS (313, 389.5 and 455.5 mV at 40, 50 and 60 uA, typical) and the rppd corner against the MOS corner (274 mV at ss with bcs passives, 85 C). The lifting PMOS also ran with under 0.2 V across it, in triode. Fix (commit d4d889f): the detector's decay current is VREF over RS (72 kOhm rppd) copied 1:4, 100 uA, and drops across RTS between PK and the error pair's input PKS, so VSET = VREF x RTS / RS x 4 and the swing hangs on VREF and an rppd ratio. The replica QR now sits on the bare common-mode tap at half the decay current, one detector HBT's mean current. The attack pair reads PKA, RTA (about 0.1 V) below PKS. The RS loop rang at 0.15 pF on PSET and is stable at 1 pF. RTS was set from three lengths, one agc bench each at typical and slow (build/explore, not kept): 5.4, 5.9 and 6.4 um gave 371, 399 and 426 mV at typical, and 348, 373 and 399 mV at slow. With the collector drops of the next entry the 6.4 um resistor gives 416 mV at typical, 402 mV slow, 404 mV fast and 381 mV slow_hot.
+
+## Amplitude loop rings after a VF step, fifth round
+With the set point on VREF the swing at fast rose from 330 to 385 mV, and the ringing at fast fell from 31% to 15% with the loop of the fourth round (RZ 1 kOhm, CG 3 pF) unchanged. The ringing falls as the swing rises at every corner, because the NIC's compression damps the envelope more at a larger swing. Attempts, one agc bench each (tools/simdeck, build/explore, not kept), ringing at typical / slow / fast:
+1. CG 10 pF, old set point: 25.8 / - / 12.6%, and the step bench at slow_hot died after the step up (22 mV).
+2. RZ 2 kOhm, CG 5 pF, old set point: fast 27.0%.
+3. New set point at 1.2 kOhm of RTS with CG 10 pF: typical 37.0% with 273 mV, the V-to-I of RS ringing at 0.15 pF.
+4. RTS 5.4 um, CG 10 pF: 30.1 / - / 2.4%.
+5. The fourth with the error pair undegenerated: 34.1 / - / 2.0%; with CG 3 pF 49.5 / - / 24.9%.
+6. A 0.15 pF capacitor across the feed-forward pair's sources, so GF leads: 21.3 / - / 64.9% undegenerated, 6.5 / - / 73.1% degenerated. The lead that helps at typical overshoots at fast.
+7. RTS 5.4 um, CG 3 pF (the fourth round's loop): 22.8 / 35.0 / 15.0%, slow_hot 0.04%.
+8. RTS 5.9 um: 14.0 / 26.4% at typical and slow.
+9. RTS 6.4 um: 6.6 / 19.5 / 7.2%, slow_hot 0.02%.
+Fix: the ninth, with the loop of the fourth round. With the collector drops and the stiffer quiet-level clamp of the next entries, the agc bench reads 6.9 / 19.2 / 12.4%, and 0.0002% at slow_hot (one tools/simdeck run each at commit LOOPCOMMIT). Slow has the least margin.
+
+## Error and replica pairs over 1.5 V at enable
+With the replica on the bare common-mode tap, PR sits 0.15 V lower than before, and the start-up bench at slow read 1.58 V on QE2, 1.57 V on QA2 and 1.55 V on QR. At EN the tank common mode falls by about 0.7 V within a nanosecond. The replica's sink switched on with EN and pulled PR down with it, while PK, held by CH, fell at the decay slew of 0.2 V/ns, so the error pair saw about 0.5 V of imbalance and QE2's collector stayed near VCC with its emitter pulled down. Attempts, start-up bench at slow (tools/simdeck, build/explore, not kept):
+1. Collector drops of about 0.3 V on the detector (RKD with CKD), the replica (RKR with CKR), the error pair (RCE1, RCE2) and QA2 (RCA2): 1.571 V, QE2, because a pair that carries no current drops nothing.
+2. The detector's decay and the replica's sink always on, so PK and PR both follow the tank in standby: 1.494 V, still QE2.
+3. CHR, 0.25 pF on PR, so the replica holds and decays like the detector (half the capacitance for half the current): 1.460 V on the splitters, where the earlier circuit stood, and t90 7.15 ns.
+Fix: all three.
+
+## Start-up overshoot from the quiet level with the new set point
+With the set point on VREF the loop gate rested at 1.70 V at slow_hot, code 0, VF = 1.2 V, 0.17 V over the higher of GF and GON - 0.05 V, because at zero swing the error pair is fully unbalanced and pushes its whole 200 uA into MCF and MCG. The start-up from the operating point then reached 728 mV and 1.527 V on Q7 (crossing deck, tools/simdeck, build/explore, not kept), against 693 mV and 1.477 V for the earlier loop. Fix: MCF and MCG 240 um wide in place of 80 um, and their switch MCFS 30 um, so the clamp holds G within 0.07 V of GF: the overshoot fell to 675 mV and 1.465 V.
