@@ -269,7 +269,8 @@ if {[catch {
         ga0 [lindex $fitGa 0] ga1 [lindex $fitGa 1] ga2 [lindex $fitGa 2] ga3 [lindex $fitGa 3] \
         swing $setPoint \
         c_loop_on $cLoopOn \
-        g_loop_knee $gLoopKnee]
+        g_loop_knee $gLoopKnee \
+        f_fit [expr {$omega / (2 * acos(-1))}]]
 } message]} {
     fail "fit: $message"
 }

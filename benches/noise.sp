@@ -73,8 +73,10 @@ rhold hold xagc.g 1e12
 * LOADS WITHOUT THE CORE
 * A copy of the tank and of every load but the core, hung from the same centre tap once the
 * transient is done, gives the loss that the core must cancel in oscillation. Its devices
-* are left out of the noise total by name.
-rlink ct ctr 1e12
+* are left out of the noise total by name. Until then 1 kOhm gives the copy's centre tap its
+* DC level, because the copy's detector, replica and GON reference draw some 30 uA from it and
+* nothing else feeds it; that moves the real centre tap by about 1 mV.
+rlink ct ctr 1k
 L1R ctr lpr 1.5n
 RL1R lpr tankpr 2.36
 L2R ctr lnr 1.5n

@@ -37,6 +37,7 @@ module boxwood_vco(VCC, GND, IBIAS, EN, VF, TRIM2, TRIM1, TRIM0, OUTP, OUTN);
     parameter real gc1 = 2.0e-3;
     parameter real gc2 = 0;
     parameter real nic_vsat = 0.7 from (0:inf);       // tanh knee of the core's negative conductance
+    parameter real f_fit = 2.5e9 from (0:inf);        // frequency of the core's fit
 
     // AMPLITUDE LOOP AT THE SWING, against x = VF - 1.8 V
     parameter real ca0 = 70e-15;                      // detector and feed-forward shunt
@@ -77,7 +78,6 @@ module boxwood_vco(VCC, GND, IBIAS, EN, VF, TRIM2, TRIM1, TRIM0, OUTP, OUTN);
 
         // TANK LOADS
         c_core = cc0 + a * (cc1 + a * (cc2 + a * cc3));
-        g_core = gc0 + a * (gc1 + a * gc2);
         c_agc = ca0 + x * (ca1 + x * (ca2 + x * ca3));
         g_agc = ga0 + x * (ga1 + x * (ga2 + x * ga3));
 
@@ -88,6 +88,10 @@ module boxwood_vco(VCC, GND, IBIAS, EN, VF, TRIM2, TRIM1, TRIM0, OUTP, OUTN);
         c_loop = c_loop_on * g_loop / (g_loop + g_loop_knee);
         c_total = c_fixed + bit0 * c_bit0 + bit1 * c_bit1 + bit2 * c_bit2 + c_core + c_agc + c_loop;
         w0 = 1 / sqrt(l_tank * c_total);
+
+        // The VIC's part of the core's conductance, the terms in a, goes as w^2 C1^2 (Chen and
+        // Wu, Section II), so it is carried from the fit's frequency to the tank's own.
+        g_core = gc0 + pow(w0 / (2 * `M_PI * f_fit), 2) * a * (gc1 + a * gc2);
         v = V(tank, GND);
         amplitude = sqrt(v * v + pow(ddt(v) / w0, 2) + 1e-12);
         I(envelope, GND) <+ V(envelope, GND) - amplitude + tau_envelope * ddt(V(envelope, GND));
