@@ -247,7 +247,7 @@ With the set point on VREF the swing at fast rose from 330 to 385 mV, and the ri
 7. RTS 5.4 um, CG 3 pF (the fourth round's loop): 22.8 / 35.0 / 15.0%, slow_hot 0.04%.
 8. RTS 5.9 um: 14.0 / 26.4% at typical and slow.
 9. RTS 6.4 um: 6.6 / 19.5 / 7.2%, slow_hot 0.02%.
-Fix: the ninth, with the loop of the fourth round. With the collector drops and the stiffer quiet-level clamp of the next entries, the agc bench reads 6.9 / 19.2 / 12.4%, and 0.0002% at slow_hot (one tools/simdeck run each at commit LOOPCOMMIT). Slow has the least margin.
+Fix: the ninth, with the loop of the fourth round. With the collector drops and the stiffer quiet-level clamp of the next entries, the agc bench reads 6.9 / 19.2 / 12.4%, and 0.0002% at slow_hot (one tools/simdeck run each at commit 6f29c2a). Slow has the least margin.
 
 ## Error and replica pairs over 1.5 V at enable
 With the replica on the bare common-mode tap, PR sits 0.15 V lower than before, and the start-up bench at slow read 1.58 V on QE2, 1.57 V on QA2 and 1.55 V on QR. At EN the tank common mode falls by about 0.7 V within a nanosecond. The replica's sink switched on with EN and pulled PR down with it, while PK, held by CH, fell at the decay slew of 0.2 V/ns, so the error pair saw about 0.5 V of imbalance and QE2's collector stayed near VCC with its emitter pulled down. Attempts, start-up bench at slow (tools/simdeck, build/explore, not kept):
@@ -258,3 +258,22 @@ Fix: all three.
 
 ## Start-up overshoot from the quiet level with the new set point
 With the set point on VREF the loop gate rested at 1.70 V at slow_hot, code 0, VF = 1.2 V, 0.17 V over the higher of GF and GON - 0.05 V, because at zero swing the error pair is fully unbalanced and pushes its whole 200 uA into MCF and MCG. The start-up from the operating point then reached 728 mV and 1.527 V on Q7 (crossing deck, tools/simdeck, build/explore, not kept), against 693 mV and 1.477 V for the earlier loop. Fix: MCF and MCG 240 um wide in place of 80 um, and their switch MCFS 30 um, so the clamp holds G within 0.07 V of GF: the overshoot fell to 675 mV and 1.465 V.
+
+## Wake-up from standby over 1.5 V VCE
+EN low for 50 ns and then high put Q7 and Q8 at 1.605 V at slow_hot, code 0, VF = 1.2 V, with a peak swing of 763 mV (wake-up bench, tools/simdeck, with the set point on VREF). The loop gate was reset to GON while EN was low, 0.47 V above its working level there (G - CT about -1.43 V), so the loop shunt woke up off and took some 10 ns to come back. Attempts, one tools/simdeck run each at slow_hot, code 0, VF = 1.2 V (build/explore, not kept):
+1. The reset switches MRSTN and MRSTP removed, so CG holds G against CT through standby: 1.346 V, peak 619 mV, t90 12.8 ns.
+2. MRW, a 0.5 by 20 um PMOS from G to GON while EN is low (about 0.5 MOhm, 1.5 us with CG), so G has a DC level in standby: 1.349 V after 50 ns and 1.430 V after 1 us of standby, t90 12.9 and 11.4 ns.
+3. The first EN after a power-up with EN held low: G starts at the top of its range, and the oscillation did not start for 50 ns, because tune_ctrl's output stayed near a = 0 for about 40 ns after EN while the feed-forward shunt stood at its VF = 1.2 V level; it then overshot to 665 mV.
+Fix: the second (commit 6f29c2a). Status: the first EN after a power-up with EN low stays open (wakeup_powerup in signoff/pending); the feed-forward must follow the VIC's real control, not VF.
+
+## Quench during power-up
+Power-up from a discharged circuit at ff with wcs passives, -40 C, 3.6 V, code 0, VF = 1.2 V: the swing passed 300 mV at 123 ns and died by 136 ns (power-up bench, tools/simdeck, build/explore, not kept). Attempts:
+1. The set point on VREF (commit d4d889f): the same, dead at 207 ns. The set point's V-to-I took its tail from NBIAS and slewed its 1 pF slowly, so the detector's decay current came some 70 ns after the core, PK hung at its power-up level and the loop read a swing that was not there.
+2. The V-to-I on a resistor tail with 0.4 pF (commit 6f29c2a): the set point is up with VREF and the loop reads "too small" through the event, but the oscillation still dies at 136 ns. The feed-forward shunt reaches its full level (GF - CT from -0.5 to -1.1 V) while NBIAS, and the core's tails with it, are still rising (0.76 to 0.85 V of 0.99 V), and the VIC's gain is not yet there. It comes back at 220 ns from the bench's kicks.
+3. The feed-forward's tail through an 80 ns RC: no quench (least 247 mV), but the swing rang from 250 to 690 mV for 100 ns while the loop chased the slow feed-forward.
+4. The feed-forward referenced to CT, with a VREF-derived tail and an offset current from the set-point V-to-I, so that its shunt no longer grows as VCC - CT falls: the agc bench improved to 0.34% typical, 0.82% slow, 3.7% fast and 0.02% slow_hot, but the power-up still died at 136 ns, and the step bench at slow_hot died after the step up (41 mV).
+5. The feed-forward as a differential pair on NBIAS, CT-referenced: 60.7% ringing at slow, and the power-up dead at 250 ns, the feed-forward alone beyond the excess at that corner.
+Status: open (powerup_swing in signoff/pending). The third to fifth were withdrawn. The window bench shows the cause in full: with the loop gate at ground the shunts take 10.5 to 30.7 mS against an excess of 1.2 to 11.3 mS, and the feed-forward's error over corners is larger than the window between quench and saturation. The feed-forward must follow the VIC's real control and its tail current, through a reference-conductance replica, as the design review's P1 asks.
+
+## Model against the transistors at fast, code 0, VF = 1.2 V
+With the set point on VREF the swing at fast, code 0, VF = 1.2 V rose from 328 to 405 mV and the transistors' frequency there fell from 3082 to 3058 MHz, and the model bench read 3.20% at fast (limit 3%; `signoff sim signoff/boxwood.toml model --corner fast`, commit 6f29c2a). The model took the core's conductance at the 2.5 GHz of its fit at every frequency, while the VIC's part goes as w^2 C1^2 (Chen and Wu, Section II), so at 3.06 GHz the model's VIC gave too little gain, its loop shunt too little conductance and so too little channel capacitance. Fix (commit 5f6d385): the terms in a of the core's conductance are carried from the fit's frequency to the tank's own as (w0 / w_fit)^2. The model bench then reads 2.61% at fast and 1.73% at typical (1.88% before).
