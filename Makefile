@@ -37,7 +37,7 @@ build/netlist/hbt_pairs.txt: tools/hbtlist.tcl spice/boxwood_vco.spice $(NETLIST
 	tclsh tools/hbtlist.tcl build/netlist/hbt_save.inc $@ build/netlist/hbt_init.inc spice/boxwood_vco.spice $(NETLISTS) build/extracted/vco_core.spice
 
 # TESTS AND RUNS
-.PHONY: test trim sim-typ corners mc crossings block-crossings bandgap-levels trim-params layout model datasheet
+.PHONY: test trim sim-typ corners mc crossings block-crossings modes bandgap-levels trim-params layout model datasheet
 
 test:
 	tclsh tests/run.tcl
@@ -66,6 +66,13 @@ crossings: all
 BLOCKS_ONLY :=
 block-crossings: all
 	tclsh tools/blockcrossings.tcl $(if $(BLOCKS_ONLY),--only "$(BLOCKS_ONLY)")
+
+# wake-up, power-up, IBIAS of 45 and 55 uA and passives opposite the MOS process, at both band ends
+# and eight corners (104 runs, 3 at a time), recorded in doc/modes.md
+MODES_ONLY :=
+MODES_CORNERS :=
+modes: all
+	tclsh tools/modes.tcl $(if $(MODES_ONLY),--only "$(MODES_ONLY)") $(if $(MODES_CORNERS),--corners "$(MODES_CORNERS)")
 
 # settled levels of the bias block, which the oscillator benches hold for their operating point
 bandgap-levels: all

@@ -1,6 +1,7 @@
 * SUPPLY AND BIAS
 vcc vcc 0 {vdd}
-ibias vcc ibias 50u
+ibias vcc ibias {ibias}
+.param ibias=50u
 
 * CONTROL PINS THROUGH 1 KOHM
 * EN can be dropped after the operating point, because the DC solution with EN low does not converge
