@@ -19,12 +19,14 @@ reset
 
 * The step stays at 10 ps or less over a standby of 1 us too. The truncation error does not hold
 * the step while the swing grows from the kick, and 50 ps made t90 2.4 ns longer at typical.
-let stop = en_on + 60e-9
+let stop = en_on + 100e-9
 tran 10p $&stop 0 10p
 write wakeup.raw
 let off_ns = 1e9*en_off
 let on_ns = 1e9*en_on
+let end_ns = 1e9*stop
 echo "en_off_ns = $&off_ns"
 echo "en_on_ns = $&on_ns"
+echo "run_end_ns = $&end_ns"
 .endc
 .end

@@ -11,10 +11,12 @@ boxwood power-up wake-up bench: VCC ramp of 30 ns from a discharged circuit with
 option method=gear reltol=1e-4 gmin=1e-11
 alterparam bgtemp=$temp
 reset
-let stop = en_on + 60e-9
+let stop = en_on + 100e-9
 tran 10p $&stop 0 10p uic
 write wakeup_powerup.raw
 let on_ns = 1e9*en_on
+let end_ns = 1e9*stop
 echo "en_on_ns = $&on_ns"
+echo "run_end_ns = $&end_ns"
 .endc
 .end

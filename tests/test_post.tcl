@@ -97,6 +97,61 @@ case post.swing_after_bad_window {
     expect_error {fmeter::swing_after $::stepTimes $values 20e-9 30e-9 0} "*does not follow the step*"
 }
 
+# SWING AFTER FIRST PASSING A LEVEL
+# The swing passes 300 mV at 10 ns; in the first signal the oscillation is dead from 30 to 40 ns.
+case post.least_after_quench {
+    set values [stepped_sine $::stepTimes {0 0.1 10e-9 0.4 30e-9 0 40e-9 0.4}]
+    lassign [least_swing_after $::stepTimes $values 0.3 2e-9] swing from passed
+    if {$swing > 1e-3} {
+        error "least swing is $swing V, expected the dead stretch"
+    }
+    if {$from < 28e-9 || $from > 40e-9} {
+        error "least swing at $from s, expected inside 28 to 40 ns"
+    }
+    if {$passed < 10e-9 || $passed > 10.5e-9} {
+        error "passed 0.3 V at $passed s, expected just after 10 ns"
+    }
+}
+
+case post.least_after_steady {
+    set values [stepped_sine $::stepTimes {0 0.1 10e-9 0.4}]
+    expect_close [lindex [least_swing_after $::stepTimes $values 0.3 2e-9] 0] 0.4 0.005 "least swing"
+}
+
+case post.least_after_never_or_late {
+    set values [stepped_sine $::stepTimes {0 0.2}]
+    expect_equal [least_swing_after $::stepTimes $values 0.3 2e-9] {} "a swing that never reaches the level"
+    set values [stepped_sine $::stepTimes {0 0.1 59e-9 0.4}]
+    expect_error {least_swing_after $::stepTimes $values 0.3 2e-9} "*before the end*"
+}
+
+case post.peak_after {
+    set values [stepped_sine $::stepTimes {0 0.4 20e-9 0.7 25e-9 0.4}]
+    expect_close [peak_after $::stepTimes $values 15e-9] 0.7 0.002 "peak after 15 ns"
+    expect_close [peak_after $::stepTimes $values 30e-9] 0.4 0.002 "peak after 30 ns"
+}
+
+# END OF THE RUN
+case post.check_end {
+    set ::env(SIGNOFF_DIR) $::tmpdir
+    set raw [dict create time [uniform_times 60e-9 1e-10]]
+    try {
+        set channel [open [file join $::tmpdir run.log] w]
+        puts $channel "run_end_ns = 60"
+        close $channel
+        expect_close [check_end $raw] 60e-9 1e-9 "end of a whole run"
+        set channel [open [file join $::tmpdir run.log] w]
+        puts $channel "run_end_ns = 100"
+        close $channel
+        expect_error {check_end $raw} "*stopped at 60.00 ns of 100 ns*"
+        set channel [open [file join $::tmpdir run.log] w]
+        close $channel
+        expect_error {check_end $raw} "*no run_end_ns*"
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+    }
+}
+
 # VREF IN THE WINDOW
 # VREF ramps from 1.80 to 1.81 V over 0 to 100 ns, so its mean over 40 to 60 ns is 1.805 V,
 # 0.2762% from a settled level of 1.81 V. Windows reach 50 ps past the grid points at their ends.

@@ -112,16 +112,21 @@ foreach name {wakeup_long powerup wakeup wakeup_powerup ibias_45u ibias_55u oppo
 }
 
 # RUNS, AT MOST JOBS AT A TIME
-# decks holds a deck of its own for a bench that has to run again with another gmin
+# retried holds the option of a run that failed with the sign-off's options, and decks the copy of
+# a deck with that option
+set retried {}
 set decks {}
 proc launch {} {
-    global queue running jobs benches corners folder decks
+    global queue running jobs benches corners folder decks retried
     while {$running < $jobs && [llength $queue]} {
         set queue [lassign $queue item]
         lassign $item name corner code
         set vf [expr {$code == 0 ? 1.2 : 2.4}]
         set bench [dict get $benches $name]
-        set deck [expr {[dict exists $decks $name] ? [dict get $decks $name] : [dict get $bench deck]}]
+        set deck [dict get $bench deck]
+        if {[dict exists $retried $item]} {
+            set deck [dict get $decks [list $deck [dict get $retried $item]]]
+        }
         set run $folder/$name/${corner}_code$code
         file delete -force $run
         file mkdir [file dirname $run]
@@ -134,6 +139,43 @@ proc launch {} {
     }
 }
 
+# Why ngspice stopped, or "" when it finished
+proc simulation_failure {item} {
+    global folder
+    lassign $item name corner code
+    set logFile $folder/$name/${corner}_code$code/run.log
+    if {![file exists $logFile]} {
+        return "no run.log"
+    }
+    set channel [open $logFile]
+    set log [read $channel]
+    close $channel
+    if {[string match "*operating point could not be simulated*" $log]} {
+        return "operating point failed"
+    }
+    if {[regexp {Timestep too small; time = (\S+),} $log -> time]} {
+        return "timestep too small at [format %.1f [expr {$time * 1e9}]] ns"
+    }
+    return ""
+}
+
+proc with_option {deck option} {
+    global folder
+    set channel [open $deck]
+    set body [read $channel]
+    close $channel
+    if {![regsub -line {^\.include benches/fixture(_ramp)?\.spice$} $body "&\n.option $option" body]} {
+        puts stderr "modes: $deck includes neither benches/fixture.spice nor benches/fixture_ramp.spice"
+        exit 1
+    }
+    set copy $folder/retry/[file rootname [file tail $deck]]_[string map {= _} $option].sp
+    file mkdir [file dirname $copy]
+    set channel [open $copy w]
+    puts -nonewline $channel $body
+    close $channel
+    return $copy
+}
+
 file mkdir $folder
 set all $queue
 launch
@@ -141,45 +183,28 @@ if {$running} {
     vwait finished
 }
 
-# OPERATING POINT RETRIES
+# RETRIES
 # The operating point fails at ff, -40 C, 3.6 V with the sign-off's gmin of 1e-11 and converges with
-# 1e-12 (doc/failures.md), so a run whose operating point failed runs once more with that gmin. The
-# power-up decks start from a discharged circuit and have no operating point.
-set retried {}
-foreach item $all {
-    lassign $item name corner code
-    set logFile $folder/$name/${corner}_code$code/run.log
-    if {$status($item) && [file exists $logFile]} {
-        set channel [open $logFile]
-        set log [read $channel]
-        close $channel
-        if {[string match "*operating point could not be simulated*" $log]} {
-            lappend retried $item
+# 1e-12 (doc/failures.md). At ss with bcs passives, -40 C, it fails with gmin from 1e-13 to 1e-10 and
+# converges with reltol 1e-3, which also carries the power-up at ff with wcs, 85 C, code 7 past a
+# step that fails at 140 ns. A run that ngspice stopped runs again with gmin 1e-12, and then with
+# reltol 1e-3, and its result says so.
+foreach option {gmin=1e-12 reltol=1e-3} {
+    set queue {}
+    foreach item $all {
+        if {$status($item) && [simulation_failure $item] ne ""} {
+            lappend queue $item
+            dict set retried $item $option
+            set deck [dict get $benches [lindex $item 0] deck]
+            if {![dict exists $decks [list $deck $option]]} {
+                dict set decks [list $deck $option] [with_option $deck $option]
+            }
         }
     }
-}
-if {[llength $retried]} {
-    foreach item $retried {
-        set name [lindex $item 0]
-        if {[dict exists $decks $name]} {
-            continue
-        }
-        set source [dict get $benches $name deck]
-        set channel [open $source]
-        set body [read $channel]
-        close $channel
-        if {![regsub -line {^\.include benches/fixture\.spice$} $body "&\n.option gmin=1e-12" body]} {
-            puts stderr "modes: $source does not include benches/fixture.spice"
-            exit 1
-        }
-        set copy $folder/[file rootname [file tail $source]]_gmin_$name.sp
-        set channel [open $copy w]
-        puts -nonewline $channel $body
-        close $channel
-        dict set decks $name $copy
+    if {![llength $queue]} {
+        break
     }
-    puts "modes: operating point failed at [llength $retried] runs; running them again with gmin = 1e-12"
-    set queue $retried
+    puts "modes: ngspice stopped in [llength $queue] runs; running them again with $option"
     set finished 0
     launch
     if {$running} {
@@ -204,10 +229,15 @@ proc verdict {item limits} {
     global status text folder
     lassign $item name corner code
     set out $text($item)
-    set lastLine [string map {| /} [string trim [lindex [split [string trim $out] \n] end]]]
     if {$status($item)} {
-        set raw [glob -nocomplain $folder/$name/${corner}_code$code/*.raw]
-        return [expr {[llength $raw] ? "measurement failed: $lastLine" : "failed to simulate: $lastLine"}]
+        set failure [simulation_failure $item]
+        if {$failure ne ""} {
+            return "failed to simulate: $failure"
+        }
+        if {![regexp {([^\n]*)\n\s+while executing} $out -> message]} {
+            set message [string trim [lindex [split [string trim $out] \n] end]]
+        }
+        return "measurement failed: [string map {| /} $message]"
     }
     set misses {}
     dict for {figure limit} $limits {
@@ -259,8 +289,8 @@ foreach name $order {
             } elseif {$result ne "met"} {
                 dict incr counts missed
             }
-            if {$item in $retried} {
-                append result " (gmin 1e-12)"
+            if {[dict exists $retried $item]} {
+                append result " ([string map {= { }} [dict get $retried $item]])"
             }
             lappend cells [format %.0f $seconds($item)] $result
             lappend lines "| [join $cells { | }] |"
@@ -282,11 +312,11 @@ set introduction [list "# Mode changes and operating-range edges" "" \
     "This file is generated by `make modes` (tools/modes.tcl) from the circuit of commit $commit, with the drawn core extracted from its layout (wiring capacitance only) and the other blocks as schematics. Do not edit it." "" \
     "Each bench runs at both ends of the band, code 0 at VF = 1.2 V and code 7 at VF = 2.4 V, at the four sign-off corners and at four corners with passives and HBTs opposite the MOS process. The sign-off runs each row at its worst point only (signoff/boxwood.toml and signoff/opposite.toml)." "" \
     [join $cornerLines \n] "" \
-    "The wake-up benches (benches/wakeup.sp) start a settled oscillation from the operating point, drive EN low through 1 kOhm at 40 ns, hold it for the standby time and drive it high again, with a 1 mV kick on the tank at the EN edge. The first enable after a power-up (benches/wakeup_powerup.sp) ramps VCC in 30 ns from a discharged circuit with IBIAS ramping with it and EN low, and drives EN high at 150 ns. Each runs until 60 ns after EN returns. t90 counts from the EN edge to 90% of the swing of the last ten cycles, the peak is the largest cycle after the edge, and the VCE maximum covers every HBT of the IP from EN falling (from the start of the power-up). The settled swing and VREF are taken over the last 10 ns, and VREF at enable is the distance from its settled level over the 5 ns before the EN edge. Limits are 20 ns for t90 and 1.5 V of VCE." "" \
-    "The power-up bench (benches/powerup.sp) ramps VCC in 30 ns from a discharged circuit with EN tied to VCC through 1 kOhm and IBIAS ramping with VCC, kicks the tank by 1 mV every 10 ns from 30 ns, because a run from a discharged circuit has no noise and the core comes on late, and runs for 250 ns. It gives the time at which the swing first reaches 300 mV, the least swing over 2 ns windows after that (and where it was), the swing over the last 10 ns and the VCE maximum over the whole run. The swing must stay at or above 300 mV once it has passed 300 mV, and VCE at or under 1.5 V." "" \
+    "The wake-up benches (benches/wakeup.sp) start a settled oscillation from the operating point, drive EN low through 1 kOhm at 40 ns, hold it for the standby time and drive it high again, with a 1 mV kick on the tank at the EN edge. The first enable after a power-up (benches/wakeup_powerup.sp) ramps VCC in 30 ns from a discharged circuit with IBIAS ramping with it and EN low, and drives EN high at 150 ns. Each runs until 100 ns after EN returns. t90 counts from the EN edge to 90% of the swing of the last ten cycles, the peak is the largest cycle after the edge, and the VCE maximum covers every HBT of the IP from EN falling (from the start of the power-up). The settled swing and VREF are taken over the last 10 ns, and VREF at enable is the distance from its settled level over the 5 ns before the EN edge. Limits are 20 ns for t90 and 1.5 V of VCE." "" \
+    "The power-up bench (benches/powerup.sp) ramps VCC in 30 ns from a discharged circuit with EN tied to VCC through 1 kOhm and IBIAS ramping with VCC, kicks the tank by 1 mV every 10 ns from 30 ns, because a run from a discharged circuit has no noise and the core comes on late, and runs for 350 ns. It gives the time at which the swing first reaches 300 mV, the least swing over 2 ns windows after that (and where it was), the swing over the last 10 ns and the VCE maximum over the whole run. The swing must stay at or above 300 mV once it has passed 300 mV, and VCE at or under 1.5 V." "" \
     "The steady-state runs are 55 ns transients of benches/crossing.sp, measured from 45 to 55 ns, at IBIAS of 45 and 55 uA (50 uA +-10%) and, at the opposite corners, at 50 uA. Their swing must be at least 300 mV and their VCE at most 1.5 V." "" \
     "benches/bandgap_levels.spice picks the bandgap's held levels and settled VREF by the rppd sheet resistance, so at the opposite corners they are those of the process that matches the resistors, and the VREF error there is against those levels." "" \
-    "A run whose operating point fails with the sign-off's gmin of 1e-11 runs once more with 1e-12, and its result says so. Times are the wall time of each ngspice run on one thread, three at a time. Of [llength $all] runs, [dict get $counts run] were run in this invocation, [dict get $counts missed] of them miss a limit and [dict get $counts failed] did not finish. Runs in $folder."]
+    "A run that ngspice stops with the sign-off's options (gmin 1e-11, reltol 1e-4) runs again with gmin 1e-12, and then with reltol 1e-3, and its result says so. Times are the wall time of each ngspice run on one thread, three at a time. Of [llength $all] runs, [dict get $counts run] were run in this invocation, [dict get $counts missed] of them miss a limit and [dict get $counts failed] did not finish. Runs in $folder."]
 set channel [open $output w]
 puts $channel [join [concat $introduction [list ""] [list [join $sections "\n\n"]]] \n]
 close $channel

@@ -17,6 +17,71 @@ proc figure {name value} {
     puts "$name = [fmeter::Format $value]"
 }
 
+# A number that the deck printed as "name = number" into run.log, or "" when it printed none
+proc log_value {name} {
+    set channel [open [run_file run.log]]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line "^$name = (\\S+)\\s*$" $text -> number] && [string is double -strict $number]} {
+        return $number
+    }
+    return ""
+}
+
+# A transient that ngspice stopped early still writes its raw file, so the end is checked
+# against the run_end_ns that the deck printed.
+proc check_end {raw} {
+    set planned [log_value run_end_ns]
+    if {$planned eq ""} {
+        error "no run_end_ns in run.log"
+    }
+    set end [lindex [dict get $raw time] end]
+    if {$end < 0.999 * $planned * 1e-9} {
+        error "the transient stopped at [format %.2f [expr {$end * 1e9}]] ns of [format %.0f $planned] ns"
+    }
+    return $end
+}
+
+# Least swing over windows of the given length, from the first cycle that reaches level to the end
+# of the signal. Returns {swing window_start passed}, or {} when no cycle reaches the level. A
+# stretch in which the oscillation has died counts as a window of its own, so it is not hidden
+# inside one long cycle.
+proc least_swing_after {times values level length} {
+    set passed {}
+    foreach {t amplitude} [fmeter::envelope $times $values] {
+        if {$amplitude >= $level} {
+            set passed $t
+            break
+        }
+    }
+    if {$passed eq ""} {
+        return {}
+    }
+    set end [lindex $times end]
+    if {$passed + $length > $end} {
+        error "the swing reaches $level V only [format %.2f [expr {($end - $passed) * 1e9}]] ns before the end"
+    }
+    set least {}
+    for {set from $passed} {$from + $length <= $end} {set from [expr {$from + $length}]} {
+        set swing [fmeter::window_swing $times $values $from [expr {$from + $length}]]
+        if {$least eq "" || $swing < [lindex $least 0]} {
+            set least [list $swing $from]
+        }
+    }
+    return [list {*}$least $passed]
+}
+
+# Largest cycle whose centre lies after t0, or 0 when there is none
+proc peak_after {times values t0} {
+    set peak 0.0
+    foreach {t amplitude} [fmeter::envelope $times $values] {
+        if {$t > $t0} {
+            set peak [expr {max($peak, $amplitude)}]
+        }
+    }
+    return $peak
+}
+
 # Every npn13G2 of the IP, as pairs of collector and emitter vectors
 proc hbt_pairs {} {
     set file [file join $::project_root build netlist hbt_pairs.txt]

@@ -2,37 +2,29 @@ source [file join [file dirname [info script]] common.tcl]
 
 set name [expr {$argc ? [lindex $argv 0] : "wakeup"}]
 set file [run_file $name.raw]
-set channel [open [run_file run.log]]
-set text [read $channel]
-close $channel
-if {![regexp {en_on_ns = (\S+)} $text -> on]} {
+set on [log_value en_on_ns]
+if {$on eq ""} {
     error "$name: the EN edge is not in run.log"
 }
 set on [expr {$on * 1e-9}]
 
 # A deck that starts with EN low prints no en_off_ns, and its VCE counts from the start
-set off 0
-if {[regexp {en_off_ns = (\S+)} $text -> off]} {
-    set off [expr {$off * 1e-9}]
-}
+set off [log_value en_off_ns]
+set off [expr {$off eq "" ? 0 : $off * 1e-9}]
 
 set raw [fmeter::read_raw $file $::pos $::neg]
+set end [check_end $raw]
 set signal [fmeter::differential $raw $::pos $::neg]
-set end [lindex [dict get $raw time] end]
-set settled [expr {[fmeter::window_swing {*}$signal [expr {$end - 10e-9}] $end] * 1e3}]
-if {$settled < 100} {
-    error "$name: the oscillation has not come back by [format %.0f [expr {$end * 1e9}]] ns"
-}
 
 # RESTART
-figure t90_ns [expr {[fmeter::t90 {*}$signal $on] * 1e9}]
-set peak 0.0
-foreach {t amplitude} [fmeter::envelope {*}$signal] {
-    if {$t > $on} {
-        set peak [expr {max($peak, $amplitude)}]
-    }
+# A run that has not come back prints no t90, so its row fails while VCE is still judged
+set settled [expr {[fmeter::window_swing {*}$signal [expr {$end - 10e-9}] $end] * 1e3}]
+if {$settled >= 100} {
+    figure t90_ns [expr {[fmeter::t90 {*}$signal $on] * 1e9}]
+} else {
+    puts "no oscillation: [format %.1f $settled] mV over the last 10 ns"
 }
-figure peak_mv [expr {$peak * 1e3}]
+figure peak_mv [expr {[peak_after {*}$signal $on] * 1e3}]
 figure swing_mv $settled
 if {$off > 0} {
     figure swing_before_mv [expr {[fmeter::window_swing {*}$signal [expr {$off - 10e-9}] $off] * 1e3}]
