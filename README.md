@@ -1,6 +1,6 @@
 # boxwood-tune
 
-boxwood-tune is a 2.5 GHz LC oscillator IP for the clock PLL of an optical-link transceiver, on IHP SG13G2, from a 3.0 to 3.6 V supply over -40 to 85 C. A cross-coupled negative-impedance converter (NIC) cancels the loss of a lumped tank inductor. The varactor is a variable-impedance converter (VIC) that emulates a differential capacitance a*C1, with a set linearly from the control voltage VF by a translinear control, after W.-Z. Chen and J.-T. Wu, "A 2-V 2-GHz BJT Variable Frequency Oscillator" (Sections II and III). A 3-bit MIM bank moves the band. The swing is held near 0.4 V peak by two PMOS shunts across the tank, so the NIC currents, and with them the VIC's drive, stay constant. One shunt follows VF open loop, because the VIC turns from gain to loss across the tuning range, and the other is driven by an amplitude loop that only trims the rest. VF reaches tune_ctrl and the feed-forward through one internal pole, so a fast edge on VF reaches the VIC no sooner than the shunt that carries its gain.
+boxwood-tune is a 2.5 GHz LC oscillator IP for the clock PLL of an optical-link transceiver, on IHP SG13G2, from a 3.0 to 3.6 V supply over -40 to 85 C. A cross-coupled negative-impedance converter (NIC) cancels the loss of a lumped tank inductor. The varactor is a variable-impedance converter (VIC) that emulates a differential capacitance a*C1, with a set linearly from the control voltage VF by a translinear control, after W.-Z. Chen and J.-T. Wu, "A 2-V 2-GHz BJT Variable Frequency Oscillator" (Sections II and III). A 3-bit MIM bank moves the band. The swing is held near 0.4 V peak by two PMOS shunts across the tank, so the NIC currents, and with them the VIC's drive, stay constant. One shunt follows VF open loop, because the VIC turns from gain to loss across the tuning range, and the other is driven by an amplitude loop that only trims the rest. The loop compares a peak detector with a matched replica on the tank's common mode, and its set point is VREF times a ratio of rppd resistors, so the swing does not follow IBIAS or the resistor corner. VF reaches tune_ctrl and the feed-forward through one internal pole, so a fast edge on VF reaches the VIC no sooner than the shunt that carries its gain.
 
 ```
                       VCC
@@ -27,8 +27,8 @@ boxwood-tune is a 2.5 GHz LC oscillator IP for the clock PLL of an optical-link 
 |---|---|---|---|
 | VCC | supply | 3.0 to 3.6 V | single supply |
 | GND | ground | 0 V | ground and substrate |
-| IBIAS | input | 50 uA into the pin | reference current from a source tied to VCC |
-| EN | input | 0 or VCC | switches every core current on |
+| IBIAS | input | 50 uA +-10% into the pin | reference current from a source tied to VCC; power follows it |
+| EN | input | 0 or VCC | high runs the oscillator; low is standby, with the bias, the bandgap and the amplitude loop's set point alive and the loop gate held |
 | VF | input | 1.2 to 2.4 V | frequency control, mid-scale 1.8 V; rising VF lowers f; internal pole near 80 MHz (2 kOhm, 1 pF) |
 | TRIM2, TRIM1, TRIM0 | input | 0 or VCC | static trim code; code 0 is the highest band |
 | OUTP, OUTN | output | | CML output across the on-chip 100 ohm load |
@@ -91,6 +91,7 @@ signoff run signoff/vco_core.toml
 | `make sim-typ` | the tuning bench at the typical corner, f against VF at codes 0 and 7 |
 | `make corners` | the whole sign-off run at its four corners |
 | `make mc` | the gain bench and the code-7 tuning bench with 30 fixed-seed mismatch samples each, summarised in doc/mismatch.md (`SAMPLES=N` for fewer) |
+| `make modes` | the wake-up, power-up and IBIAS benches and the steady state at passives opposite the MOS corner, both band ends at eight corners (104 runs, 3 at a time), recorded in doc/modes.md |
 | `make crossings` | code 0 at VF = 1.2 V and code 7 at VF = 2.4 V at tt, ss and ff, -40 and 85 C, 3.0 and 3.6 V (24 runs, 6 at a time), recorded in doc/crossings.md |
 | `make block-crossings` | each block's own shortest bench in benches/blocks at tt, ss and ff, -40 and 85 C, 3.0 and 3.6 V, with passives following and opposing the process (100 runs, 2 at a time), recorded in doc/block_crossings.md |
 | `make trim FMEAS=2.46e9 CODE=4` | the production trim code for a measurement at mid-scale VF; exits 1 when no code covers 2400 to 2600 MHz |
@@ -111,6 +112,6 @@ signoff run signoff/vco_core.toml
 | model/ | Verilog-A model of the oscillator (boxwood_vco.va) |
 | benches/ | ngspice decks, their post scripts in benches/post/, the trim and model benches, the model's block decks in benches/model/ |
 | tools/ | frequency meter, trim procedure, model fit and curves, HBT list, simdeck for one deck at one corner, merging of the extracted core's MOS fingers, own rule check, crossings and block crossings with their job runner, mismatch runs, datasheet generator and its plots |
-| signoff/ | sign-off configuration, the locked limits, the pending list |
+| signoff/ | sign-off configurations (boxwood.toml with the locked limits, opposite.toml for passives opposite the MOS corner, vco_core.toml for the drawn core), the pending list |
 | doc/ | design review, design failures, vco_core layout note, generated datasheet with its plots |
 | tests/ | tests of the tools, with their cases |
