@@ -277,3 +277,19 @@ Status: open (powerup_swing in signoff/pending). The third to fifth were withdra
 
 ## Model against the transistors at fast, code 0, VF = 1.2 V
 With the set point on VREF the swing at fast, code 0, VF = 1.2 V rose from 328 to 405 mV and the transistors' frequency there fell from 3082 to 3058 MHz, and the model bench read 3.20% at fast (limit 3%; `signoff sim signoff/boxwood.toml model --corner fast`, commit 6f29c2a). The model took the core's conductance at the 2.5 GHz of its fit at every frequency, while the VIC's part goes as w^2 C1^2 (Chen and Wu, Section II), so at 3.06 GHz the model's VIC gave too little gain, its loop shunt too little conductance and so too little channel capacitance. Fix (commit 5f6d385): the terms in a of the core's conductance are carried from the fit's frequency to the tank's own as (w0 / w_fit)^2. The model bench then reads 2.61% at fast and 1.73% at typical (1.88% before).
+
+## Swing at IBIAS = 45 uA held by the shunts' quiet levels
+`signoff sim signoff/boxwood.toml crossing --corner slow_hot` at commit aed7e17 read 272.3 mV at IBIAS = 45 uA and 350.9 mV at 55 uA for code 7 at VF = 2.4 V (ibias_swing, at least 300 mV). The same run read 1.609 V on ibias_vce at 55 uA for code 0 at VF = 1.2 V, in the start-up overshoot.
+
+With the loop nodes saved (tools/simdeck, build/explore, not kept), the amplitude loop sits at its quiet end at 45, 50 and 55 uA alike. PKS stays 85, 60 and 52 mV below PR, QE2 carries 126, 124 and 130 uA against 41, 60 and 71 uA in QE1, and MCL with the GF clamp holds G at 1.76, 1.66 and 1.55 V, 0.82 to 0.94 V below CT. GF stands at 1.72 to 1.80 V, 0.76 to 0.78 V below CT, because the follower MNF leaves it no higher at VF = 2.4 V and 3.0 V. The set point is therefore not in play. The swing settles where the core's excess, which follows IBIAS through NBIAS, meets the conductance that both shunts still take on the swing's peaks at their quiet levels. Diagnosis runs at 45 uA on copies of the agc netlist:
+- MSL's gate at VCC: 431 mV. MSF's gate at VCC: 365 mV. Both: 762 mV.
+- 50 and 100 mV in series with MSF's gate: 318 and 342 mV. 50 mV on MSL's gate: 311 mV.
+
+Tails from VREF over a resistor cannot help at this corner. rppd at wcs and 85 C is 11% over typical, so VREF over rppd falls as far as IBIAS does at 45 uA, and any mix of the two reads like 45 uA.
+
+Attempts, each at slow_hot, code 7, VF = 2.4 V, IBIAS = 45 uA (work tree of a helper, not kept):
+1. A copy of the bandgap's PTAT current added to IBIAS: MPT (10.7 by 2 um, gate PD) into the IBIAS node, MN1 9 um so that NBIAS stays put at typical, and MNFB 16 um to return the 40 uA. `signoff sim signoff/boxwood.toml crossing --corner slow_hot -j 1` (uncommitted tree) read 319.0 mV at 45 uA and 349.5 mV at 55 uA, and 1.416 and 1.571 V on ibias_vce. The typical supply current fell from 19.90 to 19.76 mA (crossing deck, code 4, VF = 1.8 V). Against the landed circuit, the typical swing read 416.6 mV (415.7), fast at code 0, VF = 1.2 V 389.1 mV and 1.245 V (405.3 mV, 1.254 V), the start-up bench at slow 7.40 ns and 1.419 V (7.26 ns, 1.451 V), agc ringing at fast 21.4% (11.8%) and refstart 86 to 147 ns (83 to 145 ns). The tails now follow temperature and the resistor corner, +12% at fast and -12% at slow against the landed bias (bias block alone, a 10 um copy of NBIAS). Forty mismatch samples of the bias block alone at typical gave that copy a sigma of 3.93% in place of 1.70%, because the 8:1 pair's area error, about 3.7 mV of delta Vbe, moves the PTAT current by about 7%. With MPT at 10.8 um the fast run at code 0, VF = 1.2 V stopped at 1.5 ns with a timestep too small on QE2, and ran at 10.7 um or at IBIAS = 50.1 uA.
+2. The same with 25 uA (MPT 6.75 um, MN1 7.5 um, MNFB 17.5 um): 312.8 mV, agc ringing at fast 19.6%, sigma 3.13%, typical supply current 19.89 mA.
+3. Nine 5 um fingers a side moved from the VIC tails to the NIC tails in a copy of the extracted core, same total current: 338.8 mV at 45 uA and 366.3 mV at 50 uA. The VIC's lower current narrows the band, and code 7 at 50 uA read 2384.3 / 2086.9 MHz = 1.1425 against 1.1473 (tuning_ratio at least 1.14). The layout would have to be redrawn.
+
+Status: open, 272.3 mV with the landed circuit. The first and third meet the row, but the first doubles the reference's mismatch and nearly doubles the ringing at fast, and the third takes most of the tuning-ratio margin at slow_hot. The cause is the shunts' quiet levels at the top of VF, where 50 mV on either gate is worth 38 to 46 mV of swing at 45 uA, so the fix belongs to the agc rework that bounds the loop's reach (shunt_quench_margin in signoff/pending).
