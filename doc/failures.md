@@ -277,3 +277,29 @@ Status: open (powerup_swing in signoff/pending). The third to fifth were withdra
 
 ## Model against the transistors at fast, code 0, VF = 1.2 V
 With the set point on VREF the swing at fast, code 0, VF = 1.2 V rose from 328 to 405 mV and the transistors' frequency there fell from 3082 to 3058 MHz, and the model bench read 3.20% at fast (limit 3%; `signoff sim signoff/boxwood.toml model --corner fast`, commit 6f29c2a). The model took the core's conductance at the 2.5 GHz of its fit at every frequency, while the VIC's part goes as w^2 C1^2 (Chen and Wu, Section II), so at 3.06 GHz the model's VIC gave too little gain, its loop shunt too little conductance and so too little channel capacitance. Fix (commit 5f6d385): the terms in a of the core's conductance are carried from the fit's frequency to the tank's own as (w0 / w_fit)^2. The model bench then reads 2.61% at fast and 1.73% at typical (1.88% before).
+
+## Supply pushing at code 0, VF = 1.2 V after the loop's rework
+The supply step bench read 106.9 MHz/V at slow_hot, code 0, VF = 1.2 V on the circuit of aed7e17 (+5.7 MHz after the step up, -10.7 MHz after the step back, limit 60), against 66.9 MHz/V on the circuit of 3c3300b. We ran a copy of the deck with the agc's nodes saved (build/explore, not kept). Four paths in the agc move the shunts' Vgs against the tank when VCC steps:
+- RA hangs from VCC, while the tank sits RCT x I_core below it. VCC - CT swung by up to 10 mV after each step and settled 2.5 mV higher per 100 mV.
+- MNF has its body on ground, so its Vgs grows as GF rises above ground. GF - GI fell by 15 mV per 100 mV of VCC.
+- MFDS runs in triode at slow_hot, with GFB only 85 mV above ground, because MFD's Vsg carries its body effect from VCC. With the agc alone and a quiet tank its current rose from 7.7 to 11.9 uA per 100 mV, and it comes out of MNF.
+- MFT, MNFS and MFDS copy NBIAS, which dips by 4 mV at the step back and recovers in about 10 ns. GI moved by 6 mV with it.
+
+In all, GF - CT fell by 13 mV per 100 mV within the 1 ns edge, and the loop took some 20 ns to move G by the 25 to 30 mV that makes up for it in MSL. At the step back the swing rose by 12 mV and the frequency fell by 9 MHz with it. The set-point V-to-I also rings near 100 MHz after each step (SS by up to 18 mV, PSET - VCC by up to 7 mV) for over 40 ns, and the decay current, and so VSET, moves with PSET.
+
+Attempts, one run each at slow_hot, code 0, VF = 1.2 V (`POST='tclsh benches/post/supply_step.tcl' tools/simdeck slow_hot DECK build/explore/NAME code=0 vf=1.2`, with a copy of the deck that includes a changed agc netlist, uncommitted tree at aed7e17, not kept):
+
+| Attempt | Change | mhz_per_v | f_after_up_mhz | f_after_down_mhz | swing_min_mv |
+|---|---|---|---|---|---|
+| 1 | MNF in an isolated p-well (isolbox 14 x 9 um, n-well on CT) with its body on GF, RA from CT at 11.0 um | 86.6 | 5.27 | -8.66 | 369 |
+| 2 | The first with 4.2 kOhm in series with CS | 96.8 | 5.78 | -9.68 | 367 |
+| 3 | The first with the bodies of MFD and MCF on their sources, so MFDS stays saturated (GFB 0.64 V), RA 10.7 um | 72.3 | 4.32 | -7.23 | 373 |
+| 4 | The third with MFT, MNFS and MFDS fed from NBIAS through 52 kOhm and 1.35 pF | 70.2 | 3.96 | -7.02 | 370 |
+| 5 | The fourth with CS at 1.8 pF | 70.7 | 3.02 | -7.07 | 366 |
+| 6 | The fifth with RA at 14.5 um from CT and about 20 uA of the set-point current (MVF, 7.8 um on PSET) into GI | 74.5 | 3.17 | -7.45 | 369 |
+
+Attempts 1 to 5 change the feed-forward's law, because a shorter RA also cuts its slope against VF. With the agc alone and a quiet tank at slow_hot, GF - CT at VF = 2.4 V lies 103 mV lower than before in attempt 4. The sixth keeps the law at slow_hot within 7 mV at VF = 1.2, 1.8 and 2.4 V, but its level moves against the present circuit at the other corners (70 to 83 mV higher at fast, 18 to 26 mV lower at slow, with VCC - CT taken as 0.47 V at each), since the old level leaned on MNF's body effect and on VCC - CT.
+
+The rest of the miss is not in the agc's supply path. With MNF's body on GF, RA from CT and NBIAS held by an ideal source (a diagnosis only), the bench read 63.1 MHz/V. At 40 ns the loop is still settling from the start-up. G starts at the quiet level, 0.48 V over its working level at this point, the swing overshoots to 647 mV, and G then undershoots by 26 mV and comes back with a time constant near 15 ns. The bench's reference window (36 to 40 ns) therefore reads 3 MHz above the settled frequency, which alone is 30 MHz/V. With the steps moved to 120 and 160 ns (tup=120n tdown=160n, the deck run to 205 ns) the present circuit reads 76.1 MHz/V and the fourth attempt 53.4 MHz/V, with a meter spread of 0.04 MHz in place of 0.3 MHz. At the step back the core's swing still dips by 10 mV as NBIAS dips, and the loop's answer to it sets the remaining excursion.
+
+Status: open (supply_step_pushing in signoff/pending). The best figure at the row's point is 70.2 MHz/V (attempt 4), and no circuit change was committed. The regression checks were not run, because no attempt met the row. Closing the row needs the start-up tail settled before 40 ns and NBIAS held through the step, as well as one of the supply paths above removed without changing the feed-forward's law.
