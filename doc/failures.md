@@ -297,9 +297,21 @@ Attempts, one run each at slow_hot, code 0, VF = 1.2 V (`POST='tclsh benches/pos
 | 4 | The third with MFT, MNFS and MFDS fed from NBIAS through 52 kOhm and 1.35 pF | 70.2 | 3.96 | -7.02 | 370 |
 | 5 | The fourth with CS at 1.8 pF | 70.7 | 3.02 | -7.07 | 366 |
 | 6 | The fifth with RA at 14.5 um from CT and about 20 uA of the set-point current (MVF, 7.8 um on PSET) into GI | 74.5 | 3.17 | -7.45 | 369 |
+| 7 | The fourth with RA at 14.5 um from CT and about 17 uA from VCC into GI (MNO, 1.7 um on the filtered NBIAS, mirrored by MPO and MPF) | 67.4 | 3.67 | -6.74 | 370 |
+| 8 | The seventh with the isolated box's n-well on VCC in place of CT | 67.9 | 3.73 | -6.79 | 372 |
 
-Attempts 1 to 5 change the feed-forward's law, because a shorter RA also cuts its slope against VF. With the agc alone and a quiet tank at slow_hot, GF - CT at VF = 2.4 V lies 103 mV lower than before in attempt 4. The sixth keeps the law at slow_hot within 7 mV at VF = 1.2, 1.8 and 2.4 V, but its level moves against the present circuit at the other corners (70 to 83 mV higher at fast, 18 to 26 mV lower at slow, with VCC - CT taken as 0.47 V at each), since the old level leaned on MNF's body effect and on VCC - CT.
+Attempts 1 to 5 change the feed-forward's law, because a shorter RA also cuts its slope against VF. With the agc alone and a quiet tank at slow_hot, GF - CT at VF = 2.4 V lies 103 mV lower than before in attempt 4. The sixth to eighth keep RA's slope and set the level with a current into GI, so the law at slow_hot holds within 7 mV at VF = 1.2, 1.8 and 2.4 V. Their level still moves against the present circuit at the other corners, because the old level leaned on MNF's body effect and on VCC - CT. For the eighth, GF - CT lies 55 to 63 mV higher at fast, 25 to 30 mV higher at typical and within 6 mV at slow (agc alone with a quiet tank, VCC - CT taken as 0.47 V at each corner). The sixth and seventh found no operating point at fast, code 0, VF = 1.2 V (gmin and source stepping failed). With the current into GI, GF can rise over CT while the operating point is sought and forward the isolated box's junction to its n-well, so the eighth ties that n-well to VCC, and it converges.
 
-The rest of the miss is not in the agc's supply path. With MNF's body on GF, RA from CT and NBIAS held by an ideal source (a diagnosis only), the bench read 63.1 MHz/V. At 40 ns the loop is still settling from the start-up. G starts at the quiet level, 0.48 V over its working level at this point, the swing overshoots to 647 mV, and G then undershoots by 26 mV and comes back with a time constant near 15 ns. The bench's reference window (36 to 40 ns) therefore reads 3 MHz above the settled frequency, which alone is 30 MHz/V. With the steps moved to 120 and 160 ns (tup=120n tdown=160n, the deck run to 205 ns) the present circuit reads 76.1 MHz/V and the fourth attempt 53.4 MHz/V, with a meter spread of 0.04 MHz in place of 0.3 MHz. At the step back the core's swing still dips by 10 mV as NBIAS dips, and the loop's answer to it sets the remaining excursion.
+Checks of attempts 4 and 8 at other points, for information only, with the present circuit for comparison (one tools/simdeck run each on copies of the decks, uncommitted tree at aed7e17):
 
-Status: open (supply_step_pushing in signoff/pending). The best figure at the row's point is 70.2 MHz/V (attempt 4), and no circuit change was committed. The regression checks were not run, because no attempt met the row. Closing the row needs the start-up tail settled before 40 ns and NBIAS held through the step, as well as one of the supply paths above removed without changing the feed-forward's law.
+| Run | Present circuit | Attempt 4 | Attempt 8 |
+|---|---|---|---|
+| supply_step, fast, code 0, VF = 1.2 V: mhz_per_v / swing_min_mv | 113.0 / 393 | 61.8 / 397 | 62.0 / 399 |
+| supply_step, fast, code 7, VF = 2.4 V: mhz_per_v / swing_min_mv | 25.5 / 404 | 19.7 / 403 | 18.4 / 405 |
+| window, slow_hot, code 0, VF = 1.2 V: saturation_margin_ms / quench_margin_ms | 5.77 / -5.92 | 6.00 / -6.17 | 5.94 / -6.11 |
+
+The agc bench, the start-up bench and the window bench at fast, code 7, VF = 1.2 V (the quench row's point) were not run on any attempt.
+
+The rest of the miss is not in the agc's supply path. With MNF's body on GF, RA from CT and NBIAS held by an ideal source (a diagnosis only), the bench read 63.1 MHz/V. At 40 ns the loop is still settling from the start-up. G starts at the quiet level, 0.48 V over its working level at this point, the swing overshoots to 647 mV, and G then undershoots by 26 mV and comes back with a time constant near 15 ns. The bench's reference window (36 to 40 ns) therefore reads 3 MHz above the settled frequency, which alone is 30 MHz/V. With the steps moved to 120 and 160 ns (tup=120n tdown=160n, the deck run to 205 ns) the present circuit reads 76.1 MHz/V, the fourth attempt 53.4 MHz/V and the eighth 50.9 MHz/V, with a meter spread of 0.04 MHz or less in place of 0.3 MHz. At the step back the core's swing still dips by 10 mV as NBIAS dips, and the loop's answer to it sets the remaining excursion.
+
+Status: open (supply_step_pushing in signoff/pending). The best figure at the row's point is 67.4 MHz/V (attempt 7, no operating point at fast), or 67.9 MHz/V with the law kept and the fast corner converging (attempt 8). No circuit change was committed, and the sign-off regression checks were not run, because no attempt met the row. Closing the row needs the eighth attempt or its equal, together with a start-up tail that has settled by 40 ns and an NBIAS that holds through the step.
