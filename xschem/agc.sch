@@ -351,4 +351,4 @@ C {lab_pin.sym} 2720 520 0 1 {name=l213 lab=GFB}
 C {lab_pin.sym} 2680 550 0 0 {name=l214 lab=NBIAS}
 C {lab_pin.sym} 2720 580 0 1 {name=l215 lab=GND}
 C {lab_pin.sym} 2720 550 0 1 {name=l216 lab=GND}
-T {MFD's 20 uA comes out of MNFS, so GF stays where it was} 2560 620 0 0 0.25 0.25 {}
+T {MFD's current comes out of MNFS, so GF stays where it was. MFDS is in triode at slow_hot (about 8 uA against 20 uA typical)} 2560 620 0 0 0.25 0.25 {}

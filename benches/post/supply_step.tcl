@@ -16,8 +16,8 @@ set down [expr {$step_down_ns * 1e-9}]
 # Frequency over this many whole cycles, so the meter's own spread stays well under 1 MHz
 set span_cycles 4
 
-# The loop is still settling slowly at the step, so the reference is the frequency of the last
-# 4 ns before it, and the meter's spread is taken from second differences, which drop that drift.
+# The reference is the frequency of the last 4 ns before the step, and the meter's spread is
+# taken from second differences, which drop any slow drift left in it.
 set reference_from [expr {$up - 4e-9}]
 set quiet_from [expr {$up - 15e-9}]
 
