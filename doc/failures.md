@@ -277,3 +277,22 @@ Status: open (powerup_swing in signoff/pending). The third to fifth were withdra
 
 ## Model against the transistors at fast, code 0, VF = 1.2 V
 With the set point on VREF the swing at fast, code 0, VF = 1.2 V rose from 328 to 405 mV and the transistors' frequency there fell from 3082 to 3058 MHz, and the model bench read 3.20% at fast (limit 3%; `signoff sim signoff/boxwood.toml model --corner fast`, commit 6f29c2a). The model took the core's conductance at the 2.5 GHz of its fit at every frequency, while the VIC's part goes as w^2 C1^2 (Chen and Wu, Section II), so at 3.06 GHz the model's VIC gave too little gain, its loop shunt too little conductance and so too little channel capacitance. Fix (commit 5f6d385): the terms in a of the core's conductance are carried from the fit's frequency to the tank's own as (w0 / w_fit)^2. The model bench then reads 2.61% at fast and 1.73% at typical (1.88% before).
+
+## First enable after a power-up with EN low
+The power-up wake-up bench (VCC and IBIAS ramp in 30 ns from a discharged circuit with EN low, EN high at 150 ns) read t90 53.7 ns, a peak of 664 mV and 1.419 V at slow_hot, code 0, VF = 1.2 V, and 53.7 ns, 596 mV and 1.586 V (the agc's QE1, at the edge) at slow. At code 7, VF = 2.4 V slow gave 9.25 ns and 1.612 V (QE1), and at slow_hot the oscillation had not come back 100 ns after the edge (1.4 mV). These are one tools/simdeck run each at commit aed7e17 with `tclsh benches/post/wakeup.tcl wakeup_powerup`, from a copy of benches/wakeup_powerup.sp that saves more nodes (build/explore, not kept), as are the attempts below.
+
+We found two causes, the first the larger:
+- The bias block has not settled at 150 ns. After the ramp only IBIAS charges CND (3 pF) to about 2.2 V, which takes until about 220 ns at slow and slow_hot. At the edge NBIAS stood at 0.89 to 0.91 V against 1.10 V, and PBIAS about 0.9 V above its level, so MB1, MB2, MB9 and MB10 were off. VCP and VCN then both sat near VCC on RC1 and RC2 (a near 0), and at code 7 Q9 saturated under its low cascode gate and pulled VFI from 2.40 to 1.86 V through its base.
+- PG is tied to VCC by CG, and nothing sets it while the tail of MA and MB is switched off. After a power-up it starts at VCC, and the 20 uA tail slews it by 1.2 V in about 50 ns. Until then MR1, MR2 and MVC carry too little, and VCP - VCN swings to -0.63 V against its -0.11 V. With EN at 400 ns, the bias settled, slow read t90 7.2 ns, and VCP - VCN still took 40 ns to settle.
+
+Attempts, at slow_hot, code 0, VF = 1.2 V where no point is given:
+1. The states of tune_ctrl held through standby: MSO removed, so the sum loop runs, and MW9 and MW10 removed, so the cascode gates follow VF and VREF. 53.5 ns, 650 mV, 1.419 V. Nothing moves while the bias is not up. MWV must stay in as a closed switch (gate on ground): without it PG sits 28 mV higher than MR1, MR2 and MVC need, and VCP - VCN moved by 9 mV at code 7.
+2. A start-up pull on CND in the bias block. MU3 sources from VCC into IBIAS while MU1, a long PMOS to ground, holds its gate SU high, until NBIAS passes the threshold of MU2 (5/1 um, on SU). MU3 2/1 um with MU1 0.5/20 um gave 17.3 ns, MU3 10/0.45 um 12.9 ns, and MU3 20/0.45 um with MU1 1/10 um 9.86 ns, 670 mV and 1.493 V on Q6, with NBIAS within 2 mV of its level at the edge and SU resting at 22 mV. The last at the other points: slow 6.38 ns and 1.601 V on Q5, typical 8.21 ns and 1.549 V on Q5, typical code 7 9.90 ns and 1.590 V on Q6. PG still slews for 40 ns, and the wrong VCP - VCN overdrives the VIC.
+3. The second and the first together, with the cascode gates held by a 1 um share of MB9 and MB10 (MB9S and MB10S, always on, beside switched 9 um parts) in place of the whole sources. t90, peak and VCE: 6.21 ns, 759 mV and 1.589 V on Q8; slow 3.90 ns, 760 mV, 1.581 V (QA1 at the edge); typical 4.21 ns, 667 mV, 1.473 V; fast 5.06 ns, 578 mV, 1.399 V; typical code 7 8.36 ns, 577 mV, 1.473 V; slow_hot code 7 49.5 ns, 338 mV, 1.443 V. VCP - VCN is at its level within 5 ns of the edge at every point. The wake-up after 50 ns of standby at slow_hot read 12.9 ns and 1.347 V (unchanged), `signoff sim signoff/boxwood.toml startup --corner slow` 7.22 ns and 1.4485 V (7.26 ns and 1.4509 V at aed7e17), and `signoff sim signoff/boxwood.toml tuning --corner slow_hot` a tuning_ratio of 1.1473. The sum loop in standby costs 57 uA at slow_hot and 91 uA at fast: I(VCC) from 40 to 49 ns into the standby of the wake-up bench, IBIAS included, went from 1.024 to 1.115 mA at fast, which is over the 1 mA of the standby row.
+4. The second with MB9S and MB10S alone, the sum loop switched as before: typical code 7 8.46 ns and 1.473 V, slow 3.75 ns and 1.582 V, but slow_hot 5.62 ns, 858 mV and 1.700 V on Q7. Typical read 3.98 ns and 1.472 V, fast 4.51 ns and 1.396 V, the wake-up after 50 ns at slow_hot 13.1 ns and 1.349 V, start-up at slow 7.22 ns and 1.4491 V, tuning_ratio at slow_hot 1.1473, and the standby current at fast rose by 15 uA (1.039 mA).
+
+Status: open (nothing committed in xschem/). The third is the best: both rows at their sign-off points (3.90 ns at slow, 1.473 V at typical code 7), but 1.589 V on Q8 at slow_hot, code 0, and the standby current over its limit at fast. What is left:
+- Once the VIC is right at the edge the oscillation starts within a few ns, while the loop gate stands at GON (2.24 V at slow_hot, G - CT = -0.76 V against -1.38 V running), as after a long standby. The loop shunt wakes up off and the swing overshoots. MRW ten times stronger, tried in the netlist alone, gave 1.592 V, so G is already at GON and the fault is GON as the standby level (see "Wake-up from standby over 1.5 V VCE").
+- PG needs a cheaper hold. A replica diode at a tenth of the current would give the level, but its 5 uA would take some 200 ns to bring PG and about 0.85 pF down from VCC after a power-up (an estimate, not run).
+- At slow_hot, code 7 the swing grows slowly from the kick even with every state at its level (49.5 ns here, 44.0 ns after 50 ns of standby at aed7e17).
+- QE1 and QA1 of the agc reach 1.58 to 1.61 V at the EN edge at slow after a power-up, before and after these changes.
