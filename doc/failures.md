@@ -273,7 +273,9 @@ Power-up from a discharged circuit at ff with wcs passives, -40 C, 3.6 V, code 0
 3. The feed-forward's tail through an 80 ns RC: no quench (least 247 mV), but the swing rang from 250 to 690 mV for 100 ns while the loop chased the slow feed-forward.
 4. The feed-forward referenced to CT, with a VREF-derived tail and an offset current from the set-point V-to-I, so that its shunt no longer grows as VCC - CT falls: the agc bench improved to 0.34% typical, 0.82% slow, 3.7% fast and 0.02% slow_hot, but the power-up still died at 136 ns, and the step bench at slow_hot died after the step up (41 mV).
 5. The feed-forward as a differential pair on NBIAS, CT-referenced: 60.7% ringing at slow, and the power-up dead at 250 ns, the feed-forward alone beyond the excess at that corner.
-Status: open (powerup_swing in signoff/pending). The third to fifth were withdrawn. The window bench shows the cause in full: with the loop gate at ground the shunts take 10.5 to 30.7 mS against an excess of 1.2 to 11.3 mS, and the feed-forward's error over corners is larger than the window between quench and saturation. The feed-forward must follow the VIC's real control and its tail current, through a reference-conductance replica, as the design review's P1 asks.
+6. The start-up pull on CND of the second attempt under "First enable after a power-up with EN low" (MU1 to MU3, so the bias is up some 60 ns sooner): at typical the swing passes 300 mV at 45 ns and dips to 298.9 mV, but VCE reaches 1.579 V; at fast it passes at 37 ns, dips to 269.0 mV and reaches 1.638 V; at ff with wcs, -40 C, 3.6 V it still dies, after 1.940 V (power-up bench at code 0, VF = 1.2 V, one tools/simdeck run each on commit 8aacd76 with that patch, not kept). A bias that is up sooner takes most of the quench away at typical and fast, and leaves the loop gate's overshoot.
+
+Status: open (powerup_swing_after in signoff/pending). The third to sixth were withdrawn. The window bench shows the cause in full: with the loop gate at ground the shunts take 10.5 to 30.7 mS against an excess of 1.2 to 11.3 mS, and the feed-forward's error over corners is larger than the window between quench and saturation. The feed-forward must follow the VIC's real control and its tail current, through a reference-conductance replica, as the design review's P1 asks.
 
 ## Model against the transistors at fast, code 0, VF = 1.2 V
 With the set point on VREF the swing at fast, code 0, VF = 1.2 V rose from 328 to 405 mV and the transistors' frequency there fell from 3082 to 3058 MHz, and the model bench read 3.20% at fast (limit 3%; `signoff sim signoff/boxwood.toml model --corner fast`, commit 6f29c2a). The model took the core's conductance at the 2.5 GHz of its fit at every frequency, while the VIC's part goes as w^2 C1^2 (Chen and Wu, Section II), so at 3.06 GHz the model's VIC gave too little gain, its loop shunt too little conductance and so too little channel capacitance. Fix (commit 5f6d385): the terms in a of the core's conductance are carried from the fit's frequency to the tank's own as (w0 / w_fit)^2. The model bench then reads 2.61% at fast and 1.73% at typical (1.88% before).
@@ -351,3 +353,13 @@ Status: open (nothing committed in xschem/). The third is the best: both rows at
 - PG needs a cheaper hold. A replica diode at a tenth of the current would give the level, but its 5 uA would take some 200 ns to bring PG and about 0.85 pF down from VCC after a power-up (an estimate, not run).
 - At slow_hot, code 7 the swing grows slowly from the kick even with every state at its level (49.5 ns here, 44.0 ns after 50 ns of standby at aed7e17).
 - QE1 and QA1 of the agc reach 1.58 to 1.61 V at the EN edge at slow after a power-up, before and after these changes.
+
+## Modes grid on the circuit with the set point on VREF
+`make modes` at commit 8aacd76 (doc/modes.md) ran both band ends at the four sign-off corners and at the four opposite corners, 104 runs, and 42 of them miss a limit. The rows of signoff/boxwood.toml and signoff/opposite.toml now run at the worst point of the sign-off corners and of the opposite corners, and each missed row stands in signoff/pending. What we saw, beyond the entries above:
+- Power-up (design review C2) dies after passing 300 mV at code 0, VF = 1.2 V at typ, slow, fast, ss with bcs at 85 C and ff with wcs at -40 C, and the swing comes back only from the bench's kicks. At slow, code 7, VF = 2.4 V it dips to 290.1 mV and is still at 295.9 mV at the end of the 350 ns run.
+- The wake-up at slow_hot, code 7, VF = 2.4 V takes 44 to 47 ns to 90%. The swing there is 335 mV with the loop at its quiet end (entry on IBIAS = 45 uA above), so the envelope's last 10% grows on a small net excess.
+- After 1 us of standby, typ at code 7, VF = 2.4 V reads 1.567 V and slow at code 0 1.511 V, where 50 ns of standby reads 1.372 and 1.457 V. Over the microsecond MRW draws the loop gate toward GON.
+- At ff with wcs passives, -40 C, 3.6 V the steady swing is 251 to 288 mV at both band ends and every IBIAS. QE1 still carries a large part of the error pair's tail at the end of the run (0.22 V across RCE1), so the loop is regulating to a lower swing there, not resting at its quiet end. The cause is not found yet.
+- The steady-state runs' VCE maxima of 1.52 to 1.61 V (ff with wcs at -40 C, and slow_hot at 55 uA) fall in the first 40 ns, while the oscillation starts from the held operating point. After 40 ns they read 1.17 to 1.30 V (crossing post on the grid's raw files). The rows keep the whole run, because a start from a quiet tank with the bias settled is a real event.
+
+Status: open. No attempt has been made yet at the wake-up t90, the 1 us wake-up VCE, the opposite corners' swing or the start from the operating point at 55 uA; the first enable after a power-up, the IBIAS swing and the supply step have the entries of their own.
