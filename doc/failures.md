@@ -277,3 +277,30 @@ Status: open (powerup_swing in signoff/pending). The third to fifth were withdra
 
 ## Model against the transistors at fast, code 0, VF = 1.2 V
 With the set point on VREF the swing at fast, code 0, VF = 1.2 V rose from 328 to 405 mV and the transistors' frequency there fell from 3082 to 3058 MHz, and the model bench read 3.20% at fast (limit 3%; `signoff sim signoff/boxwood.toml model --corner fast`, commit 6f29c2a). The model took the core's conductance at the 2.5 GHz of its fit at every frequency, while the VIC's part goes as w^2 C1^2 (Chen and Wu, Section II), so at 3.06 GHz the model's VIC gave too little gain, its loop shunt too little conductance and so too little channel capacitance. Fix (commit 5f6d385): the terms in a of the core's conductance are carried from the fit's frequency to the tank's own as (w0 / w_fit)^2. The model bench then reads 2.61% at fast and 1.73% at typical (1.88% before).
+
+## Shunts not off at their quiet levels
+At slow_hot, code 7, VF = 2.4 V, IBIAS = 45 uA the swing was 272 mV (ibias_swing, at least 300 mV) with the loop at its quiet end. G rested at 1.758 V, 0.82 V below CT, where MCL and the MCF path held it just under GF (1.797 V), and GF itself is the feed-forward's level at the top of VF. Both shunts still took conductance on the peaks. The power-up from a discharged circuit at typical, code 0, VF = 1.2 V still quenched (swing_after_mv 0). There G stayed within 0.1 V of CT from 100 to 150 ns, because MON and MON2 were not yet biased, so MSL was off. The shunt that quenched was MSF, whose gate fell from 3.03 V to 1.87 V (1.15 V below CT) from 100 to 150 ns while NBIAS was at 0.82 to 0.96 V of its final 1.04 V.
+
+The attempts below were run with one tools/simdeck run each on an uncommitted tree (build/explore, not kept). The crossing is `POST='tclsh benches/post/crossing.tcl' tools/simdeck slow_hot benches/crossing.sp RUNDIR code=7 vf=2.4 ibias=45u`, the check at code 0 is the same at `code=0 vf=1.2 ibias=55u`, and the power-up is `POST='tclsh benches/post/powerup.tcl' tools/simdeck typ benches/powerup.sp RUNDIR code=0 vf=1.2`. The node levels came from copies of the decks that also save G, GF, GON, GFB, GI and CT.
+1. MCL 4 um wide in place of 10 um, so its cap sits higher: 282 mV. G rose by only 7 mV, because the MCF path then held it just under GF.
+2. The first, and RFO (7.5 kOhm) in MFD's diode, so MCF's gate sits 0.15 V higher and G rests further over GF: 340 mV with G at 1.821 V. The power-up was unchanged (quenched at 148 ns), and from the operating point at code 0 G rested 77 mV higher and the crossing read 1.653 V VCE against 1.609 V.
+3. The second, and MCFS a PMOS on ENSB whose drain is GF, so the clamp's current lifts GF when the loop is at its quiet end: 353 mV, and the power-up at typical no longer quenched (least 310 mV after 150 ns, 1.473 V against 1.373 V). At code 0 and VF = 1.2 V the operating point then had G 0.25 V and GF 0.15 V higher, and the crossing read 1.789 V. At ff with wcs passives, -40 C, 3.6 V the power-up read least 215 mV, final 223 mV and 1.520 V, against 0 mV, 258 mV and 1.601 V.
+4. MLF, a 10 um PMOS from G into GF with its gate on GONB, so GF is lifted only when G rises over MCL's level: 266 mV, and 1.608 V at code 0. MLF is a copy of MCL and only shares its current.
+5. MFB's drain through MFP, a 48 um diode, and MFQ (8 um) returning a sixth of MFB's current into GFB, with MCL 4 um: MFD's current then falls as VF rises, so MCF's reference rises with VF. 328 mV, but 1.622 V at code 0, because MFB still carries a large part of the tail at VF = 1.2 V.
+6. The fifth with MCL at 10 um: 315 mV, 1.620 V at code 0.
+7. MFQ 24 um and MFDS 4.6 um, so the extra sink cancels MFQ's current at VF = 1.2 V and MFD runs near its old 20 uA there, and near 2 uA at VF = 2.4 V: 325 mV with G at 1.790 V, and 1.608 V at code 0 with G 4 mV higher at the operating point.
+
+The third and the seventh were taken through the regression checks (startup and agc with `signoff sim signoff/boxwood.toml BENCH --corner C -j 1`, wake-up with `POST='tclsh benches/post/wakeup.tcl' tools/simdeck slow_hot benches/wakeup.sp RUNDIR code=0 vf=1.2`, power-up as above), against commit aed7e17 for the figures before:
+
+| Check | aed7e17 | third | seventh |
+|---|---|---|---|
+| ibias_swing, slow_hot, code 7, VF = 2.4 V, 45 uA | 272 mV | 353 mV | 325 mV |
+| power-up at typical, least swing after 300 mV / VCE | 0 mV / 1.373 V | 310 mV / 1.473 V | 0 mV / 1.405 V |
+| power-up at ff, wcs, -40 C, 3.6 V, least / final / VCE | 0 / 258 mV / 1.601 V | 215 / 223 mV / 1.520 V | 0 / 251 mV / 1.606 V |
+| crossing at slow_hot, code 0, VF = 1.2 V, 55 uA, VCE | 1.609 V | 1.789 V | 1.608 V |
+| startup at slow, t90 / VCE | 7.26 ns / 1.451 V | 6.92 ns / 1.467 V | 7.27 ns / 1.450 V |
+| wake-up at slow_hot, VCE | 1.349 V | 1.356 V | 1.345 V |
+| agc ringing at fast | 11.8% | 2.7% | 18.9% |
+| agc ringing at slow | 17.4% | not run | 21.6% |
+
+Status: open, nothing kept (best figure 353 mV with the third, which fails the crossing at code 0). Every quiet level here is set by the MCF path over GF, at VF = 1.2 V as at 2.4 V, so a higher level at the top of VF also raises it where the start-up from the operating point already reads 1.609 V. The seventh makes the rise follow VF and leaves the code-0 crossing alone, but it rings more at fast and slow and cancels MFQ against MFDS, a PMOS mirror against an NMOS sink, which was checked at slow_hot only. The power-up quench is MSF's and not the loop's. Lifting GF from the clamp cures it, but the operating point at VF = 1.2 V is also a quiet end with no swing and gets the same lift, so the cure belongs to a feed-forward that follows the core's tails.
