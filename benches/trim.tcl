@@ -45,9 +45,10 @@ $runs.endc
 
     # The operating point of the whole circuit fails now and then for one gmin and not
     # for its neighbours, so a run whose operating point failed is tried again with
-    # gmin = 1e-10 and then 1e-12, and then counts as failed.
+    # gmin = 1e-10, 1e-12 and 1e-13, and then counts as failed. ff with bcs HBTs at -40 C
+    # and 3.3 V, code 5, needs 1e-13.
     set gmin 1e-11
-    foreach retry {1e-10 1e-12 {}} {
+    foreach retry {1e-10 1e-12 1e-13 {}} {
         set failed [catch {exec ngspice -b $deck < /dev/null >& $log} message]
         set channel [open $log]
         set text [read $channel]

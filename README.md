@@ -79,6 +79,7 @@ Build the netlists and run the tests, then sign off:
 ```
 make all && make test
 signoff run signoff/boxwood.toml
+signoff run signoff/opposite.toml
 signoff run signoff/vco_core.toml
 ```
 

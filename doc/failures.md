@@ -334,7 +334,7 @@ The rest of the miss is not in the agc's supply path. With MNF's body on GF, RA 
 
 Status: open (supply_step_pushing in signoff/pending). The best figure at the row's point is 67.4 MHz/V (attempt 7, no operating point at fast), or 67.9 MHz/V with the law kept and the fast corner converging (attempt 8). No circuit change was committed, and the sign-off regression checks were not run, because no attempt met the row. Closing the row needs the eighth attempt or its equal, together with a start-up tail that has settled by 40 ns and an NBIAS that holds through the step.
 
-The supply step bench now steps VCC at 120 and 160 ns and runs to 205 ns, so it measures a settled loop; signoff/pending gives the row's figure from that bench.
+The supply step bench now steps VCC at 120 and 160 ns and runs to 205 ns, so it measures a settled loop. On it, with one tools/simdeck run at each point at commit 8aacd76, code 0 at VF = 1.2 V reads 113.5 MHz/V typical, 143.8 slow, 98.5 fast and 76.1 slow_hot, and code 7 at VF = 2.4 V 23.5 to 25.7 MHz/V. The least swing after the steps is 318.3 mV at slow_hot, code 7, and 369.5 to 404.1 mV elsewhere. The pushing row now runs at slow, code 0, and the swing row at slow_hot, code 7. The attempts above were all made at slow_hot.
 ## First enable after a power-up with EN low
 The power-up wake-up bench (VCC and IBIAS ramp in 30 ns from a discharged circuit with EN low, EN high at 150 ns) read t90 53.7 ns, a peak of 664 mV and 1.419 V at slow_hot, code 0, VF = 1.2 V, and 53.7 ns, 596 mV and 1.586 V (the agc's QE1, at the edge) at slow. At code 7, VF = 2.4 V slow gave 9.25 ns and 1.612 V (QE1), and at slow_hot the oscillation had not come back 100 ns after the edge (1.4 mV). These are one tools/simdeck run each at commit aed7e17 with `tclsh benches/post/wakeup.tcl wakeup_powerup`, from a copy of benches/wakeup_powerup.sp that saves more nodes (build/explore, not kept), as are the attempts below.
 
