@@ -389,3 +389,6 @@ The third and the seventh were taken through the regression checks (startup and 
 | agc ringing at slow | 17.4% | not run | 21.6% |
 
 Status: open, nothing kept (best figure 353 mV with the third, which fails the crossing at code 0). Every quiet level here is set by the MCF path over GF, at VF = 1.2 V as at 2.4 V, so a higher level at the top of VF also raises it where the start-up from the operating point already reads 1.609 V. The seventh makes the rise follow VF and leaves the code-0 crossing alone, but it rings more at fast and slow and cancels MFQ against MFDS, a PMOS mirror against an NMOS sink, which was checked at slow_hot only. The power-up quench is MSF's and not the loop's. Lifting GF from the clamp cures it, but the operating point at VF = 1.2 V is also a quiet end with no swing and gets the same lift, so the cure belongs to a feed-forward that follows the core's tails.
+
+## Trim bench operating point at ff, -40 C, 3.3 V
+The CI run of commit 7ff159f stopped on the trim bench at fast and 3.3 V. The run at -40 C with code 5 found no operating point with gmin 1e-11, 1e-10 or 1e-12, with X406's self-heating limiter again receiving NaN, as in the entry on ff, -40 C, 3.6 V. The same deck converged with gmin 1e-13 (ngspice on a copy of the run's deck). Fix (commit 0cc9d0c): the trim bench's retry ladder goes on to 1e-13 before it counts the run as failed.
