@@ -35,40 +35,70 @@ boxwood-tune is a 2.5 GHz LC oscillator IP for the clock PLL of an optical-link 
 
 ## Results
 
-Every figure below comes from the whole sign-off run in the work tree at commit e1bc4fc (`signoff run signoff/boxwood.toml`, SIGNOFF OPEN, 1729 s on 8 cores), unless its source says otherwise. The drawn core ran extracted from its layout (wiring capacitance) and the other blocks as schematics.
+Every figure below comes from the CI run of commit 0cc9d0c on a clean clone (`bash .ci/run`, 2026 s of wall time on 8 cores), unless its source says otherwise. boxwood.toml ended SIGNOFF OPEN, with every missed row in signoff/pending, opposite.toml SIGNOFF OPEN and vco_core.toml SIGNOFF PASS. The wall time is over the 30 minutes that the CI may take. The drawn core ran extracted from its layout (wiring capacitance) and the other blocks as schematics.
+
+### Locked rows
 
 | Row | Limit | Typical | Slow | Fast | Slow hot | Status |
 |---|---|---|---|---|---|---|
-| Frequency at mid-scale VF, code 4 (MHz) | 2400 to 2600 | 2450.3 | | | | met |
+| Frequency at mid-scale VF, code 4 (MHz) | 2400 to 2600 | 2451.1 | | | | met |
 | Codes that oscillate and step down, of 8 | at least 8 | 8 | 8 | 8 | 8 | met |
-| Tuning fmax/fmin, worse of codes 0 and 7 | at least 1.14 | 1.179 | 1.154 | 1.200 | 1.147 | met |
-| Highest fmin after trim, -40 to 85 C, worst supply (MHz) | at most 2400 | 2288.9 | 2325.9 | 2293.9 | | met |
-| Lowest fmax after trim, -40 to 85 C, worst supply (MHz) | at least 2600 | 2714.3 | 2700.6 | 2761.1 | | met |
-| Tuning-gain deviation, code 4 (%) | at most 20 | 6.15 | 5.58 | 14.65 | 5.65 | met |
-| Tuning-gain deviation, 8 mismatch samples (%) | at most 20 | 4.9 to 16.3 | | | | met |
-| Start-up to 90% of swing, code 0 at VF = 2.4 V (ns) | at most 20 | | 8.63 | | | met |
-| Highest VCE during start-up (V) | at most 1.5 | | 1.492 | | | met |
-| Differential tank swing, peak, least (mV) | at least 300 | 385.7 | 422.3 | 321.9 | 340.3 | met |
-| Highest VCE of any HBT (V) | at most 1.5 | 1.266 | 1.332 | 1.158 | 1.477 | met |
-| Supply power, code 4, mid-scale VF (mW) | at most 66 | 65.55 | | | | met |
-| Model against transistors (%) | at most 3 | 1.58 | 1.17 | 2.42 | 1.13 | met |
-| Bandgap settling after the VCC ramp (ns) | at most 1000 | 44.0 | 56.7 | 76.6 | 76.6 | met |
-| Amplitude loop ringing after a VF step (%) | at most 25 | 13.4 | 8.2 | 31.1 | 0.008 | missed |
-| Swing after a full-band VF step (mV, project row) | at least 300 | 382.1 | 416.5 | 325.0 | 348.0 | met |
-| Highest VCE over the VF steps (V, project row) | at most 1.5 | 1.222 | 1.321 | 1.123 | 1.390 | met |
-| VREF in the measurement window (%, project row) | at most 0.1 | 0.0055 | 0.0078 | 0.0025 | 0.026 | met |
-| Bit weights of the trim bank (%, project row) | at most 5 | 1.21 | 1.16 | 1.27 | 1.17 | met |
-| Supply pushing (MHz/V, stretch) | at most 60 | 14.0 | 10.9 | 13.3 | 9.9 | met |
-| Phase noise at 1 MHz, estimate (dBc/Hz, stretch) | at most -100 | -105.0 | -106.8 | -102.7 | -105.3 | met |
+| Tuning fmax/fmin, worse of codes 0 and 7 | at least 1.14 | 1.175 | 1.157 | 1.191 | 1.147 | met |
+| Highest fmin after trim, -40 to 85 C, worst supply (MHz) | at most 2400 | 2297.3 | 2326.6 | 2304.0 | | met |
+| Lowest fmax after trim, -40 to 85 C, worst supply (MHz) | at least 2600 | 2710.4 | 2700.4 | 2746.5 | | met |
+| Tuning-gain deviation, code 4 (%) | at most 20 | 5.24 | 6.51 | 13.94 | 6.49 | met |
+| Tuning-gain deviation, 8 mismatch samples (%) | at most 20 | 5.82 to 19.78 | | | | met |
+| Start-up to 90% of swing, code 0 at VF = 2.4 V (ns) | at most 20 | | 7.26 | | | met |
+| Highest VCE during start-up (V) | at most 1.5 | | 1.451 | | | met |
+| Differential tank swing, peak, least (mV) | at least 300 | 406.6 | 397.3 | 367.9 | 334.6 | met |
+| Highest VCE of any HBT (V) | at most 1.5 | 1.368 | 1.397 | 1.255 | 1.465 | met |
+| Supply power, code 4, mid-scale VF (mW) | at most 66 | 65.67 | | | | met |
+| Model against transistors (%) | at most 3 | 1.73 | 1.27 | 2.61 | 1.02 | met |
+| Bandgap settling after the VCC ramp (ns) | at most 1000 | 91.1 | 102.8 | 83.3 | 144.7 | met |
+| Amplitude loop ringing after a VF step (%) | at most 25 | 6.38 | 17.45 | 11.83 | 0.019 | met |
+| Supply pushing (MHz/V, stretch) | at most 60 | 12.97 | 12.69 | 12.46 | 11.50 | met |
+| Phase noise at 1 MHz, estimate (dBc/Hz, stretch) | at most -100 | -105.1 | -105.7 | -104.1 | -105.1 | met |
 
-Slow is ss, -40 C, 3.0 V with wcs passives and HBTs; fast is ff, 85 C, 3.6 V with bcs; slow hot is ss, 85 C, 3.0 V with wcs. The trim rows run at 3.0, 3.3 and 3.6 V at each process and set their own temperatures. Both planted circuit faults were caught in the same run (a trim bit's capacitor of the wrong size by trim_weights, and a bandgap divider slip by ref_startup). The one missed row is the amplitude loop's ringing at fast. It stands in signoff/pending, with its attempts in doc/failures.md. The highest VCE is the NIC pair Q7, Q8 at slow_hot, at code 0 and VF = 1.2 V, in the start-up overshoot. One 55 ns transient of the whole oscillator took 32 to 124 seconds on one thread in `make crossings` (doc/crossings.md, run beside part of the sign-off), because tools/mergefingers.tcl writes the extracted core's parallel MOS fingers as one device with m = N. At commit 1e046a4 that gave the same frequency to 10 Hz and cut one transient from 188 to 26 seconds.
+Slow is ss, -40 C, 3.0 V with wcs passives and HBTs; fast is ff, 85 C, 3.6 V with bcs; slow hot is ss, 85 C, 3.0 V with wcs. The trim rows run at 3.0, 3.3 and 3.6 V at each process and set their own temperatures. Every locked row is met. Both planted circuit faults were caught in the same run (a trim bit's capacitor of the wrong size by trim_weights, and a bandgap divider slip by ref_startup).
+
+### Project rows
+
+Each project row runs at the worst point of its grid only. The grids of the mode and IBIAS rows and of the opposite corners are in doc/modes.md (`make modes`, commit 8aacd76, the same circuit), and the other rows name their grids in signoff/boxwood.toml.
+
+| Row | Limit | Point | Figure | Status |
+|---|---|---|---|---|
+| Swing after a full-band VF step (mV) | at least 300 | four corners | 340.0 to 398.8 | met |
+| Highest VCE over the VF steps (V) | at most 1.5 | four corners | 1.255 to 1.397 | met |
+| VREF in the measurement window (%) | at most 0.1 | four corners | 0.0006 at most | met |
+| Bit weights of the trim bank (%) | at most 5 | four corners | 1.16 to 1.27 | met |
+| Frequency excursion after a 100 mV supply step (MHz/V) | at most 60 | slow, code 0, VF = 1.2 V | 143.8 | missed |
+| Least swing after the supply steps (mV) | at least 300 | slow hot, code 7, VF = 2.4 V | 318.3 | met |
+| Second envelope excursion of a set-point step (%) | at most 25 | slow hot | 5.36 | met |
+| Shunt window, quench margin (mS) | at least 0 | fast, code 7, VF = 1.2 V | -16.08 | missed |
+| Shunt window, saturation margin (mS) | at least 0 | slow hot, code 0, VF = 1.2 V | 5.77 | met |
+| Wake-up after 50 ns of standby, t90 (ns) | at most 20 | slow hot, code 7, VF = 2.4 V | 44.03 | missed |
+| Wake-up after 50 ns of standby, VCE (V) | at most 1.5 | slow, code 0, VF = 1.2 V | 1.457 | met |
+| Wake-up after 1 us of standby, t90 (ns) | at most 20 | slow hot, code 7, VF = 2.4 V | 47.05 | missed |
+| Wake-up after 1 us of standby, VCE (V) | at most 1.5 | typical, code 7, VF = 2.4 V | 1.567 | missed |
+| First enable after a power-up with EN low, t90 (ns) | at most 20 | slow hot, code 7, VF = 2.4 V | none, no restart within 100 ns | missed |
+| First enable after a power-up with EN low, VCE (V) | at most 1.5 | slow, code 7, VF = 2.4 V | 1.612 | missed |
+| Power-up, least swing after passing 300 mV (mV) | at least 300 | typical, code 0, VF = 1.2 V | 0.0 | missed |
+| Power-up, final swing (mV) | at least 300 | slow, code 7, VF = 2.4 V | 295.9 | missed |
+| Power-up, highest VCE (V) | at most 1.5 | slow, code 7, VF = 2.4 V | 1.488 | met |
+| Swing at IBIAS = 45 uA (mV) | at least 300 | slow hot, code 7, VF = 2.4 V | 272.3 | missed |
+| Highest VCE at IBIAS = 55 uA (V) | at most 1.5 | slow hot, code 0, VF = 1.2 V | 1.609 | missed |
+| Swing, passives and HBTs opposite the MOS corner (mV) | at least 300 | ff, wcs, -40 C, 3.6 V, code 7, VF = 2.4 V | 272.8 | missed |
+| Highest VCE, passives and HBTs opposite the MOS corner (V) | at most 1.5 | ff, wcs, -40 C, 3.6 V, code 7, VF = 2.4 V | 1.551 | missed |
+
+The missed project rows stand in signoff/pending with their causes, and their attempts are in doc/failures.md. The opposite corners run in signoff/opposite.toml, a configuration of project rows only. The highest VCE of the locked rows is the NIC pair Q7, Q8 at slow hot, at code 0 and VF = 1.2 V, in the start-up overshoot.
 
 The drawn core (signoff/vco_core.toml) passes on its own: zero DRC errors, LVS match, 17727 um2, and its core_ac row; the planted layout fault is caught by LVS. Records outside CI:
+- `make modes` (doc/modes.md, commit 8aacd76): 104 runs, 42 of them miss a limit, most at ff with wcs passives and in the power-up.
 - `make mc` (doc/mismatch.md, commit 1d8bb82, the circuit before the VF pole and the loop changes of commit 5d2d6ec; not run since): 30 samples of the code-7 tuning ratio all meet 1.14 (1.168 worst); the gain deviation meets 20% in 29 of 30 samples, and sample 27 reads 26.4%. The tail follows the bandgap's VREF offset under mismatch (doc/failures.md), and signoff/pending lists it.
-- `make crossings` (doc/crossings.md, commit e1bc4fc) ran both band ends at every process, temperature and supply corner, 24 points. All 24 meet every limit, with 312.5 to 440.9 mV of swing and at most 1.477 V of VCE (code 0 at VF = 1.2 V at ss, 85 C, 3.0 V).
+- `make crossings` (doc/crossings.md, commit e1bc4fc, an earlier amplitude loop; not run since) ran both band ends at every process, temperature and supply corner, 24 points, all met then.
 - `make block-crossings` (doc/block_crossings.md, commit 06ed855, tune_ctrl unchanged since): every block alone at twenty crossings; tune_ctrl's a falls short of +-0.9 at 85 C at ten of them, which signoff/pending lists.
-- The phase-noise estimate and its three largest contributors are in doc/noise.md.
-- doc/datasheet.md and its plots are the output of `make model` and `make datasheet RUN_COMMIT=e1bc4fc`, run in the work tree after that sign-off run.
+- The phase-noise estimate and its three largest contributors are in doc/noise.md (commit e1bc4fc, an earlier amplitude loop); the CI run above gives the estimate of this circuit.
+- doc/datasheet.md and its plots are the output of `make model` and `make datasheet RUN_COMMIT=e1bc4fc`, from the sign-off run of that commit, and have not been regenerated for this circuit.
 
 ## Use
 
