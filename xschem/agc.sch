@@ -148,10 +148,13 @@ C {lab_pin.sym} 670 480 0 1 {name=ls20 lab=VCC}
 C {sg13g2_pr/rppd.sym} 570 650 0 0 {name=RTT w=0.5e-6 l=38e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 570 620 0 0 {name=lt1 lab=TS}
 C {lab_pin.sym} 570 680 0 0 {name=lt2 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 800 500 0 0 {name=CS model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 500 0 0 {name=CS model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 470 0 0 {name=ls25 lab=VCC}
-C {lab_pin.sym} 800 530 0 0 {name=ls26 lab=PSET}
-T {0.4 pF on PSET holds the loop under the pole of RS; 0.15 pF rang. The tail is a resistor, so the set point comes up with VREF, ahead of NBIAS} 800 560 0 0 0.25 0.25 {}
+C {lab_pin.sym} 800 530 0 0 {name=ls26 lab=PC}
+C {sg13g2_pr/rppd.sym} 800 620 0 0 {name=RC w=0.5e-6 l=3e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 590 0 0 {name=ls41 lab=PC}
+C {lab_pin.sym} 800 650 0 0 {name=ls42 lab=PSET}
+T {MV into RS is a second gain stage, so CS (1.5 pF) is sized for the gain of both, and RC (1.7 kOhm) puts a zero near the pole of RS. CS returns to VCC, so PSET rides a supply step. The tail is a resistor, so the set point comes up with VREF, ahead of NBIAS} 800 680 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 480 0 0 {name=MV l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 450 0 1 {name=ls27 lab=VCC}
 C {lab_pin.sym} 880 480 0 0 {name=ls28 lab=PSET}

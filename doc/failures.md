@@ -234,7 +234,7 @@ The whole oscillator (benches/supply_step.sp, VCC up at 40 ns and back at 80 ns,
 Status: the pushing row is met at code 7 and missed at code 0, VF = 1.2 V, where the rest is not VREF's. With VREF held by an ideal source in the deck (a diagnosis only) the runs read 67.3 MHz/V at slow_hot and 64.8 at fast, and holding PBIAS to VCC or NBIAS to its level as well changed nothing. With the nodes saved at slow_hot, tune_ctrl's VCP - VCN moved by under 1 mV, while the agc's shunt gates GF and G swung by about 30 mV against the tank common mode with a period near 30 ns after each step, and were already drifting that way before it. Only VF = 1.2 V uses the feed-forward shunt, so the agc's supply path is the next place to look (supply_step_pushing in signoff/pending).
 
 ## Swing set point followed IBIAS and the resistor corner
-The loop compared the detector's hold node PK with a replica PR whose base sat on the tank's common-mode tap lifted by 21 uA of PBIAS into 10 kOhm of rppd. The set point was a mirrored current into a resistor, so the swing followed IBIAS (313, 389.5 and 455.5 mV at 40, 50 and 60 uA, typical) and the rppd corner against the MOS corner (274 mV at ss with bcs passives, 85 C). The lifting PMOS also ran with under 0.2 V across it, in triode. Fix (commit d4d889f): the detector's decay current is VREF over RS (72 kOhm rppd) copied 1:4, 100 uA, and drops across RTS between PK and the error pair's input PKS, so VSET = VREF x RTS / RS x 4 and the swing hangs on VREF and an rppd ratio. The replica QR now sits on the bare common-mode tap at half the decay current, one detector HBT's mean current. The attack pair reads PKA, RTA (about 0.1 V) below PKS. The RS loop rang at 0.15 pF on PSET and is stable at 1 pF. RTS was set from three lengths, one agc bench each at typical and slow (build/explore, not kept): 5.4, 5.9 and 6.4 um gave 371, 399 and 426 mV at typical, and 348, 373 and 399 mV at slow. With the collector drops of the next entry the 6.4 um resistor gives 416 mV at typical, 402 mV slow, 404 mV fast and 381 mV slow_hot.
+The loop compared the detector's hold node PK with a replica PR whose base sat on the tank's common-mode tap lifted by 21 uA of PBIAS into 10 kOhm of rppd. The set point was a mirrored current into a resistor, so the swing followed IBIAS (313, 389.5 and 455.5 mV at 40, 50 and 60 uA, typical) and the rppd corner against the MOS corner (274 mV at ss with bcs passives, 85 C). The lifting PMOS also ran with under 0.2 V across it, in triode. Fix (commit d4d889f): the detector's decay current is VREF over RS (72 kOhm rppd) copied 1:4, 100 uA, and drops across RTS between PK and the error pair's input PKS, so VSET = VREF x RTS / RS x 4 and the swing hangs on VREF and an rppd ratio. The replica QR now sits on the bare common-mode tap at half the decay current, one detector HBT's mean current. The attack pair reads PKA, RTA (about 0.1 V) below PKS. The RS loop rang at 0.15 pF on PSET and looked settled at 1 pF in transients from the held operating point, which cannot show it ("Set-point amplifier oscillated" below). RTS was set from three lengths, one agc bench each at typical and slow (build/explore, not kept): 5.4, 5.9 and 6.4 um gave 371, 399 and 426 mV at typical, and 348, 373 and 399 mV at slow. With the collector drops of the next entry the 6.4 um resistor gives 416 mV at typical, 402 mV slow, 404 mV fast and 381 mV slow_hot.
 
 ## Amplitude loop rings after a VF step, fifth round
 With the set point on VREF the swing at fast rose from 330 to 385 mV, and the ringing at fast fell from 31% to 15% with the loop of the fourth round (RZ 1 kOhm, CG 3 pF) unchanged. The ringing falls as the swing rises at every corner, because the NIC's compression damps the envelope more at a larger swing. Attempts, one agc bench each (tools/simdeck, build/explore, not kept), ringing at typical / slow / fast:
@@ -392,3 +392,14 @@ Status: open, nothing kept (best figure 353 mV with the third, which fails the c
 
 ## Trim bench operating point at ff, -40 C, 3.3 V
 The CI run of commit 7ff159f stopped on the trim bench at fast and 3.3 V. The run at -40 C with code 5 found no operating point with gmin 1e-11, 1e-10 or 1e-12, with X406's self-heating limiter again receiving NaN, as in the entry on ff, -40 C, 3.6 V. The same deck converged with gmin 1e-13 (ngspice on a copy of the run's deck). Fix (commit 0cc9d0c): the trim bench's retry ladder goes on to 1e-13 before it counts the run as failed.
+
+## Set-point amplifier oscillated
+The set point's V-to-I (MVA, MVB and the MLA, MLB mirror into PSET, then MV into RS at SS) is a two-stage amplifier, but CS (0.4 pF from VCC to PSET) was sized as if gm(MVA)/CS alone set the crossover. MV into RS multiplies it by about 6, so the loop crossed unity near 124 MHz, above the pole of RS at SS. With its loop broken at MVB's gate (double injection, the agc alone at its working levels) it read -2.4 degrees of phase margin at typical, -3.0 slow, -2.0 fast and +2.6 slow_hot, and it sat in a limit cycle of about 0.43 V peak to peak on SS. The ripple reached the tank through MVC and ND, the detector's decay current. Every oscillator bench starts from an operating point where the loop is balanced, and at -3 degrees the oscillation grows from numerical noise too slowly to show in 110 ns. The first enable after a power-up showed it (294.6 mV least cycle peak at slow, code 4, VF = 2.28 V).
+
+Attempts, the agc alone at the four corners, phase margin at typical / slow / fast / slow_hot (build/explore, not kept; three figures where the operating point at slow_hot did not converge without the nodesets that the bench now gives):
+1. Miller capacitor from SS to PSET through a nulling resistor, CS removed. 0.5 pF with 10 kOhm gave 29 / 48 / 13 degrees. 1 pF with 10 kOhm gave 47 / 65 / 29 degrees. 0.5 pF with 20 kOhm gave 65 / 52 / 63 / 77 degrees, but PSET then follows SS rather than VCC, and a 100 mV, 1 ns VCC step moved ND by 62 to 80 mV for about 10 ns against under 8 mV with CS to VCC.
+2. The Miller capacitor of the first attempt beside the 0.4 pF CS: 20 / 31 / 11 / 19 degrees, because the nulling resistor and CS put a third pole near 40 MHz.
+3. CS alone at 1.5 and 2.3 pF: 26 / 24 / 27 / 32 and 37 / 35 / 39 degrees.
+4. CS with a series rppd resistor RC, whose zero takes back the phase of the pole at SS: 1.0 pF with 3.2 kOhm 40 / 35 / 43 degrees, 1.5 pF with 2.2 kOhm 57 / 54 / 58 / 65, 1.5 pF with 1.7 kOhm 59 / 59 / 57 / 65, and 2.0 pF with 1.7 kOhm 67 / 66 / 67 / 75. With more CS the set point comes up later at power-up, 126 ns at 1.5 pF and 141 ns at 2.0 pF at typical against 92 ns before (ND within 1% of its final level, VREF ramped from 20 to 100 ns).
+
+Fix: CS is 1.5 pF (31.6 um square) from VCC to PC, and RC (rppd, 0.5 by 3 um, 1.7 kOhm) joins PC to PSET. The setamp bench and the row setpoint_amp_margin (at least 45 degrees) read 58.8, 58.7, 57.3 and 65.3 degrees at the four corners (`signoff sim signoff/boxwood.toml setamp`), and 53.8 to 61.3 degrees at the four corners of signoff/opposite.toml (the same bench through a copy of that configuration). The same row on the previous circuit reads -2.4, -3.0, -2.0 and +2.6 degrees. The first enable after a power-up at slow, code 4, VF = 2.28 V now holds 402.4 mV of least cycle peak from 60 to 100 ns after EN (tools/simdeck, wakeup_powerup bench), and its VCE of 1.674 V is the open fault of "First enable after a power-up with EN low".
