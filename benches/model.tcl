@@ -9,16 +9,7 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set"
-    }
-}
-set folder [file normalize $::env(SIGNOFF_DIR)]
-set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-set channel [open $::env(SIGNOFF_HEADER)]
-set header [read $channel]
-close $channel
+lassign [command_bench_inputs model] folder netlist header
 if {![regexp -line {^\.temp\s+(\S+)} $header -> temperature]} {
     fail "the header sets no temperature"
 }

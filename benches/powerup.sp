@@ -14,7 +14,8 @@ boxwood power-up bench: VCC ramp of 30 ns from a discharged circuit, EN tied to 
 option method=gear reltol=1e-4 gmin=1e-11
 alterparam bgtemp=$temp
 reset
-tran 10p $&run_end 0 10p uic
+* A 10 ps step limit stopped on the kick's falling edge at typical, 130 ns in
+tran 10p $&run_end 0 5p uic
 write powerup.raw
 let end_ns = 1e9*run_end
 echo "run_end_ns = $&end_ns"

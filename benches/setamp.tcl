@@ -3,22 +3,15 @@
 # double injection), so the loading of the gate stays in the figure. The agc runs alone with its pins
 # at their working levels, and VREF at the corner's settled level.
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches post common.tcl]
 
 proc fail {message} {
     puts stderr "setamp bench: $message"
     exit 1
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set"
-    }
-}
-set folder [file normalize $::env(SIGNOFF_DIR)]
-set channel [open $::env(SIGNOFF_HEADER)]
-set header [read $channel]
-close $channel
-set channel [open $::env(SIGNOFF_NETLIST)]
+lassign [command_bench_inputs setamp] folder path header
+set channel [open $path]
 set netlist [read $channel]
 close $channel
 

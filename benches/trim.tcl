@@ -4,16 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches post common.tcl]
 source [file join $root tools trim.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists ::env($name)]} {
-        puts stderr "trim bench: $name is not set"
-        exit 1
-    }
-}
-set folder $::env(SIGNOFF_DIR)
-set channel [open $::env(SIGNOFF_HEADER)]
-set header [read $channel]
-close $channel
+lassign [command_bench_inputs trim] folder netlist header
 if {![regexp -line {^\.temp } $header]} {
     puts stderr "trim bench: the header sets no temperature"
     exit 1
@@ -21,7 +12,7 @@ if {![regexp -line {^\.temp } $header]} {
 
 # One deck a temperature; each run writes its own raw file
 proc simulate {name temp code vfs} {
-    global root folder header vrefs
+    global root folder netlist header vrefs
     regsub -line -all {^\.temp .*$} $header ".temp $temp" text
     set runs "alterparam bgtemp=\$temp\n"
     foreach vf $vfs {
@@ -31,7 +22,7 @@ proc simulate {name temp code vfs} {
     set channel [open $deck w]
     puts $channel "boxwood trim bench, $name
 $text
-.include $::env(SIGNOFF_NETLIST)
+.include $netlist
 .include $root/spice/boxwood_vco.spice
 .include $root/benches/fixture.spice
 .param vf=1.8 code=$code

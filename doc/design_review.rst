@@ -189,7 +189,7 @@ with no result yet says so.
        across a second rppd resistor between the hold node and the error pair, so the set
        point is VREF times a resistor ratio. A replica HBT on the tank's common mode at the
        detector's mean current is the other input.
-     - ibias_swing, ibias_vce, and opposite_swing, opposite_vce of signoff/opposite.toml. In make modes at commit 8aacd76 (doc/modes.md) the swing at typical reads 424.7 mV at 45 uA and 399.7 mV at 55 uA, and 370.2 and 373.6 mV with ss MOS and bcs passives at 85 C, so it no longer follows IBIAS or the resistor corner. Missed: 272.3 mV at slow_hot, code 7, VF = 2.4 V and 45 uA, where the loop sits at its quiet end, 272.8 mV at ff with wcs passives, -40 C, and 1.551 and 1.609 V of VCE in the start from the held operating point (signoff/pending). The same figures in the CI run of commit 0cc9d0c.
+     - ibias_swing, ibias_vce, and opposite_swing, opposite_vce of signoff/opposite.toml. In make modes at commit 8aacd76 (doc/modes.md) the swing at typical reads 424.7 mV at 45 uA and 399.7 mV at 55 uA, and 370.2 and 373.6 mV with ss MOS and bcs passives at 85 C, so it no longer follows IBIAS or the resistor corner. In the CI run of commit c47589f: 272.3 mV at slow_hot, code 7, VF = 2.4 V and 45 uA, missed, where the loop sits at its quiet end; 410.2 mV at ff with wcs passives, -40 C, met; 1.549 and 1.609 V of VCE in the start from the held operating point, missed (signoff/pending).
    * - C2
      - The loop can quench the oscillation during a power-up (ff with wcs passives, -40 C,
        3.6 V, code 0, VF = 1.2 V, and ss with bcs passives, 85 C, code 7).
@@ -197,7 +197,7 @@ with no result yet says so.
      - Not fixed. The set-point V-to-I runs on a resistor tail, so the set point is up with
        VREF, but the feed-forward shunt reaches its full level while the core's tails are
        still rising. Five attempts are in doc/failures.md ("Quench during power-up").
-     - powerup_swing_after, powerup_swing_final, powerup_vce, and shunt_quench_margin on the window bench. Missed: the oscillation still dies after passing 300 mV at code 0, VF = 1.2 V at typ, slow, fast and at two opposite corners in make modes at commit 8aacd76 (doc/modes.md); the quench margin is negative at every point of the window grid (signoff/pending). The same figures in the CI run of commit 0cc9d0c: least swing 0.0 mV at typical, final swing 295.9 mV and VCE 1.488 V at slow, code 7, quench margin -16.08 mS at fast.
+     - powerup_swing_after, powerup_swing_final, powerup_vce, and shunt_quench_margin on the window bench. Missed: the oscillation still dies after passing 300 mV at code 0, VF = 1.2 V at typ, slow, fast and at two opposite corners in make modes at commit 8aacd76 (doc/modes.md); the quench margin is negative at every point of the window grid (signoff/pending). On the circuit of commit c47589f (tools/simdeck of the power-up bench, and its CI run for the quench margin): least swing 0.0 mV at typical, missed; final swing 401.5 mV and VCE 1.488 V at slow, code 7, met; quench margin -16.08 mS at fast, missed.
    * - C3
      - A wake-up after 50 ns of standby puts Q7 and Q8 at 1.595 V VCE at slow_hot and the swing
        overshoots to 762 mV.
@@ -205,7 +205,7 @@ with no result yet says so.
      - The reset switches of the loop gate were removed, so CG holds G against the tank's common
        mode through standby, and a weak PMOS (0.5 by 20 um) draws G to GON over microseconds.
        The detector and its replica stay on in standby.
-     - wakeup_t90, wakeup_vce, wakeup_long_t90, wakeup_long_vce, wakeup_powerup_t90, wakeup_powerup_vce. After 50 ns of standby the VCE at slow_hot, code 0 fell from 1.595 to 1.349 V and the peak from 762 to 619 mV; the four sign-off corners read 1.298 to 1.457 V in make modes at commit 8aacd76 (doc/modes.md), met. Missed: t90 of 44 ns at slow_hot, code 7, 1.567 V after 1 us of standby at typ, code 7, and the first enable after a power-up, late at slow and slow_hot and up to 1.612 V (signoff/pending). In the CI run of commit 0cc9d0c: 44.03 ns, 1.457 V, 47.05 ns, 1.567 V, no restart within 100 ns and 1.612 V, each at its row's point.
+     - wakeup_t90, wakeup_vce, wakeup_long_t90, wakeup_long_vce, wakeup_powerup_t90, wakeup_powerup_vce. After 50 ns of standby the VCE at slow_hot, code 0 fell from 1.595 to 1.349 V and the peak from 762 to 619 mV; the four sign-off corners read 1.298 to 1.457 V in make modes at commit 8aacd76 (doc/modes.md), met. Missed: t90 of 44 ns at slow_hot, code 7, 1.567 V after 1 us of standby at typ, code 7, and the first enable after a power-up, late at slow and slow_hot and up to 1.612 V (signoff/pending). In the CI run of commit c47589f: 44.03 ns, 1.457 V, 47.02 ns, 1.467 V, no restart within 100 ns and 1.695 V, each at its row's point.
    * - C4
      - agc_stability at fast (31.1%) is the integrator paying back the feed-forward's error.
      - serious
@@ -213,14 +213,19 @@ with no result yet says so.
        compression damps the envelope, and RTS was set from three lengths against the ringing
        at typical, slow and fast. The integral time constant stays at RZ 1 kOhm and CG 3 pF.
        A set-point step bench shows the loop's own damping.
-     - agc_stability at every corner, setpoint_ringing, step_swing. In the CI run of commit 0cc9d0c: agc_stability 6.38% typical, 17.45% slow, 11.83% fast, 0.019% slow_hot, met; setpoint_ringing 5.36% at slow_hot, met; step_swing 340.0 to 398.8 mV, met. The integral time constant near 10 ns that the plan asks for was not taken, because the fifth round of doc/failures.md met the row with 3 pF.
+     - agc_stability at every corner, setpoint_ringing, step_swing. In the CI run of commit c47589f: agc_stability 6.71% typical, 19.26% slow, 12.28% fast, 0.0002% slow_hot, met; setpoint_ringing 5.43% at slow_hot, met; step_swing 340.0 to 401.5 mV, met. The integral time constant near 10 ns that the plan asks for was not taken, because the fifth round of doc/failures.md met the row with 3 pF.
    * - C10
      - A 100 mV VCC step in 1 ns moves VREF by 3.3% and the frequency by about 160 MHz/V.
      - serious
      - The bandgap's Miller capacitor returns to Q1's emitter and a small capacitor ties MO's
        gate to VCC, so MO's current stays put through a step (doc/failures.md, "VREF follows
        fast supply steps").
-     - vref_step_pct of the bias block bench, 0.087 to 0.094% at six corners (doc/failures.md), and supply_step_pushing, supply_step_swing. The whole oscillator's pushing after a step is 76.1 to 143.8 MHz/V at code 0, VF = 1.2 V over the four corners, worst at slow (tools/simdeck at commit 8aacd76, missed, signoff/pending), where the rest comes from the feed-forward's gate; 23.5 to 25.7 MHz/V at code 7, with 318.3 mV of least swing at slow_hot. supply_step_pushing and supply_step_swing in the CI run of commit 0cc9d0c: 143.8 MHz/V at slow, code 0, missed, and 318.3 mV at slow_hot, code 7.
+     - vref_step_pct of the bias block bench, 0.087 to 0.094% at six corners (doc/failures.md), and supply_step_pushing, supply_step_swing. The whole oscillator's pushing after a step is 72.9 to 92.3 MHz/V at code 0, VF = 1.2 V over the four corners, worst at fast (tools/simdeck on the circuit of commit c47589f, missed, signoff/pending), and 16.2 to 23.0 MHz/V at code 7, with 317.1 mV of least swing at slow_hot. supply_step_pushing and supply_step_swing in the CI run of commit c47589f: 76.5 MHz/V at slow, code 0, missed, and 317.1 mV at slow_hot, code 7.
+   * - C11
+     - The set-point amplifier oscillates near 115 MHz, and the ripple reaches the tank.
+     - serious
+     - CS 1.5 pF to VCC with RC 1.7 kOhm in series.
+     - setpoint_amp_margin: 57.3 to 65.3 degrees, CI run of commit c47589f, met.
    * - P1
      - A loop reach bounded by the weakest point cannot regulate cold, and the window between
        quench and saturation is narrower than the feed-forward's error.
@@ -228,7 +233,7 @@ with no result yet says so.
      - Not fixed. The window bench forces the loop gate to each end and prints both margins.
        The feed-forward still follows VF, not the VIC's real control and a reference-conductance
        replica, and the NIC's temperature coefficient is not cancelled at R1.
-     - shunt_quench_margin and shunt_saturation_margin on the window bench. The window grid (tools/simdeck at commit 7f27f17, 24 points) reads a quench margin of -5.13 to -21.43 mS, missed everywhere, and a saturation margin of at least 5.48 mS. In the CI run of commit 0cc9d0c: quench margin -16.08 mS at fast, code 7, VF = 1.2 V, missed; saturation margin 5.77 mS at slow_hot, code 0, met.
+     - shunt_quench_margin and shunt_saturation_margin on the window bench. The window grid (tools/simdeck at commit 7f27f17, 24 points) reads a quench margin of -5.13 to -21.43 mS, missed everywhere, and a saturation margin of at least 5.48 mS. In the CI run of commit c47589f: quench margin -16.08 mS at fast, code 7, VF = 1.2 V, missed; saturation margin 5.77 mS at slow_hot, code 0, met.
    * - P2
      - A reset to the power-up level recreates the overshoot, and the integrator alone is too
        slow for the envelope.
@@ -236,4 +241,4 @@ with no result yet says so.
      - Partly fixed. The loop gate is held by CG in standby rather than reset, and the
        detector, its replica and the set point stay alive. The proportional path is RZ in
        series with CG. The first enable after a power-up with EN held low is still late.
-     - the wake-up rows as for C3. After 50 ns of standby every sign-off corner meets 20 ns and 1.5 V except t90 at slow_hot, code 7 in make modes at commit 8aacd76 (doc/modes.md); the first enable after a power-up misses at slow and slow_hot (signoff/pending). Figures in the CI run of commit 0cc9d0c as for C3.
+     - the wake-up rows as for C3. After 50 ns of standby every sign-off corner meets 20 ns and 1.5 V except t90 at slow_hot, code 7 in make modes at commit 8aacd76 (doc/modes.md); the first enable after a power-up misses at slow and slow_hot (signoff/pending). Figures in the CI run of commit c47589f as for C3.

@@ -702,7 +702,7 @@ proc sheet::main {arguments} {
     lappend out [table {Parameter Range} {
         {{Process} {tt, ss and ff with the matching passive and HBT corners}}
         {{Temperature} {-40 to 85 C}}
-        {{Supply VCC} {3.0 to 3.6 V}}
+        {{Supply VCC} {3.0 to 3.6 V; VCC rises from 0 in 30 ns or more; faster ramps overstress the HBTs}}
         {{Control VF} {1.2 to 2.4 V, mid-scale 1.8 V}}
         {{Bias IBIAS} {50 uA into the pin}}
     }]

@@ -13,6 +13,20 @@ proc run_file {name} {
     return [file join $::env(SIGNOFF_DIR) $name]
 }
 
+# The folder, netlist path and header text that signoff gives a command bench, or exit 1
+proc command_bench_inputs {bench} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)]} {
+            puts stderr "$bench bench: $name is not set"
+            exit 1
+        }
+    }
+    set channel [open $::env(SIGNOFF_HEADER)]
+    set header [read $channel]
+    close $channel
+    return [list [file normalize $::env(SIGNOFF_DIR)] [file normalize $::env(SIGNOFF_NETLIST)] $header]
+}
+
 proc figure {name value} {
     puts "$name = [fmeter::Format $value]"
 }

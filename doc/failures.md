@@ -354,6 +354,8 @@ Status: open (nothing committed in xschem/). The third is the best: both rows at
 - At slow_hot, code 7 the swing grows slowly from the kick even with every state at its level (49.5 ns here, 44.0 ns after 50 ns of standby at aed7e17).
 - QE1 and QA1 of the agc reach 1.58 to 1.61 V at the EN edge at slow after a power-up, before and after these changes.
 
+On the circuit with the set-point amplifier mended (CI run of commit c47589f) the first enable at slow, code 7, VF = 2.4 V restarts in 9.4 ns, but QE1 reaches 1.695 V (1.612 V before), and at slow, code 0, VF = 2.4 V it reads 1.694 V (tools/simdeck). slow_hot, code 7 still does not restart within 100 ns. No attempt has been made on this circuit yet.
+
 ## Modes grid on the circuit with the set point on VREF
 `make modes` at commit 8aacd76 (doc/modes.md) ran both band ends at the four sign-off corners and at the four opposite corners, 104 runs, and 42 of them miss a limit. The rows of signoff/boxwood.toml and signoff/opposite.toml now run at the worst point of the sign-off corners and of the opposite corners, and each missed row stands in signoff/pending. What we saw, beyond the entries above:
 - Power-up (design review C2) dies after passing 300 mV at code 0, VF = 1.2 V at typ, slow, fast, ss with bcs at 85 C and ff with wcs at -40 C, and the swing comes back only from the bench's kicks. At slow, code 7, VF = 2.4 V it dips to 290.1 mV and is still at 295.9 mV at the end of the 350 ns run.
@@ -403,3 +405,7 @@ Attempts, the agc alone at the four corners, phase margin at typical / slow / fa
 4. CS with a series rppd resistor RC, whose zero takes back the phase of the pole at SS: 1.0 pF with 3.2 kOhm 40 / 35 / 43 degrees, 1.5 pF with 2.2 kOhm 57 / 54 / 58 / 65, 1.5 pF with 1.7 kOhm 59 / 59 / 57 / 65, and 2.0 pF with 1.7 kOhm 67 / 66 / 67 / 75. With more CS the set point comes up later at power-up, 126 ns at 1.5 pF and 141 ns at 2.0 pF at typical against 92 ns before (ND within 1% of its final level, VREF ramped from 20 to 100 ns).
 
 Fix: CS is 1.5 pF (31.6 um square) from VCC to PC, and RC (rppd, 0.5 by 3 um, 1.7 kOhm) joins PC to PSET. The setamp bench and the row setpoint_amp_margin (at least 45 degrees) read 58.8, 58.7, 57.3 and 65.3 degrees at the four corners (`signoff sim signoff/boxwood.toml setamp`), and 53.8 to 61.3 degrees at the four corners of signoff/opposite.toml (the same bench through a copy of that configuration). The same row on the previous circuit reads -2.4, -3.0, -2.0 and +2.6 degrees. The first enable after a power-up at slow, code 4, VF = 2.28 V now holds 402.4 mV of least cycle peak from 60 to 100 ns after EN (tools/simdeck, wakeup_powerup bench), and its VCE of 1.674 V is the open fault of "First enable after a power-up with EN low".
+
+## Power-up bench stopped on a time step at typical
+In the CI run of commit c47589f the power-up bench at typical, code 0, VF = 1.2 V stopped at 130.15 ns with "Timestep too small" on tune_ctrl's Q10A, at the falling edge of the repeated 1 mV kick, just after the oscillation had first passed 300 mV. gmin 1e-10 and 1e-12 stopped at the same instant. reltol 5e-5 ran typical through but stopped at slow, code 7 on the kick edge at 160.2 ns, in the core's X432. Fix: the transient's step limit is 5 ps instead of 10 ps, which ran both points through (tools/simdeck, build/explore, not kept) and left the slow, code 7 figures within 0.7 mV and 0.01 mV of the CI run's (final swing 401.5 mV, VCE 1.488 V). The run takes about 6 minutes instead of 4.
+
