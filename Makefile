@@ -37,7 +37,7 @@ build/netlist/hbt_pairs.txt: tools/hbtlist.tcl spice/boxwood_vco.spice $(NETLIST
 	tclsh tools/hbtlist.tcl build/netlist/hbt_save.inc $@ build/netlist/hbt_init.inc spice/boxwood_vco.spice $(NETLISTS) build/extracted/vco_core.spice
 
 # TESTS AND RUNS
-.PHONY: test trim sim-typ corners mc crossings block-crossings modes bandgap-levels trim-params layout model datasheet
+.PHONY: test trim sim-typ corners mc crossings block-crossings modes grids bandgap-levels trim-params layout model datasheet
 
 test:
 	tclsh tests/run.tcl
@@ -73,6 +73,12 @@ MODES_ONLY :=
 MODES_CORNERS :=
 modes: all
 	tclsh tools/modes.tcl $(if $(MODES_ONLY),--only "$(MODES_ONLY)") $(if $(MODES_CORNERS),--corners "$(MODES_CORNERS)")
+
+# the supply-step and set-point rows at the four corners and the window rows at six, at their own
+# points (36 runs), recorded in doc/grids.md
+GRIDS_ONLY :=
+grids: all
+	tclsh tools/modes.tcl --set grids --jobs 6 $(if $(GRIDS_ONLY),--only "$(GRIDS_ONLY)")
 
 # settled levels of the bias block, which the oscillator benches hold for their operating point
 bandgap-levels: all

@@ -95,6 +95,7 @@ let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac dc_gain_db find loop_db at=1e4
+meas ac dc_phase_deg find loop_deg at=1e4
 meas ac crossover_hz when loop_db=0 fall=1
 meas ac phase_deg find loop_deg when loop_db=0 fall=1
 let pm = 180 + phase_deg
@@ -102,6 +103,7 @@ let fc = crossover_hz/1e6
 echo \"pm_deg = \$&pm\"
 echo \"crossover_mhz = \$&fc\"
 echo \"gain_db = \$&dc_gain_db\"
+echo \"dc_phase_deg = \$&dc_phase_deg\"
 .endc
 .end"
 close $channel
@@ -117,9 +119,18 @@ close $channel
 if {[regexp -line {^(Error|ERROR).*$|^.*(operating point failed|solution failed|meas.* failed).*$|simulation\(s\) aborted} $text found]} {
     fail "$found"
 }
-foreach name {pm_deg crossover_mhz gain_db} {
+foreach name {pm_deg crossover_mhz gain_db dc_phase_deg} {
     if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
         fail "ngspice printed no $name"
     }
-    puts [format "%s = %.4g" $name $value]
+    set figures($name) $value
+}
+
+# A loop whose feedback is positive at DC starts near 180 degrees, and its margin would read
+# near 360 degrees, so it fails here instead.
+if {abs($figures(dc_phase_deg)) > 90} {
+    fail "the loop gain's phase at 10 kHz is $figures(dc_phase_deg) degrees, so its feedback is not negative"
+}
+foreach name {pm_deg crossover_mhz gain_db} {
+    puts [format "%s = %.4g" $name $figures($name)]
 }

@@ -2,8 +2,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root tools jobs.tcl]
 set job_name modes
-set folder build/modes
-set output doc/modes.md
+set set modes
+set output {}
 set jobs 3
 set only {}
 set chosenCorners {}
@@ -15,15 +15,24 @@ while {[llength $arguments]} {
         --corners { set chosenCorners $value }
         --jobs { set jobs $value }
         --output { set output $value }
+        --set { set set $value }
         default {
-            puts stderr "modes: unknown option \"$option\"; options are --only \"BENCH ...\", --corners \"CORNER ...\", --jobs N, --output FILE"
+            puts stderr "modes: unknown option \"$option\"; options are --set modes|grids, --only \"BENCH ...\", --corners \"CORNER ...\", --jobs N, --output FILE"
             exit 2
         }
     }
 }
-if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 3} {
-    puts stderr "modes: --jobs must be 1 to 3"
+if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 6} {
+    puts stderr "modes: --jobs must be 1 to 6"
     exit 2
+}
+if {$set ni {modes grids}} {
+    puts stderr "modes: --set must be modes or grids"
+    exit 2
+}
+set folder build/$set
+if {$output eq ""} {
+    set output doc/$set.md
 }
 
 # CORNERS
@@ -80,7 +89,40 @@ set benches [dict create \
     opposite [dict create title "Steady state at the opposite corners, IBIAS = 50 uA" deck benches/crossing.sp \
         post {tclsh benches/post/crossing.tcl} params {} corners $oppositeCorners \
         figures $steady limits $steadyLimits]]
-set order {wakeup wakeup_long wakeup_powerup powerup ibias_45u ibias_55u opposite}
+
+# GRIDS OF THE OTHER PROJECT ROWS
+# Each bench runs at its own points, given as code and VF pairs; the mode benches run at both band ends.
+set bandEnds {0 1.2 7 2.4}
+set windowPoints {0 1.2 0 2.4 7 1.2 7 2.4}
+dict set benches supply_step [dict create title "Supply steps of 100 mV" deck benches/supply_step.sp \
+    post {tclsh benches/post/supply_step.tcl} params {} corners $lockCorners \
+    figures {mhz_per_v "Pushing (MHz/V)" 1 swing_min_mv "Least swing (mV)" 1 vce_max_v "VCE max (V)" 3 vref_error_pct "VREF error (%)" 4} \
+    limits {mhz_per_v {max 60 "pushing over 60 MHz/V"} swing_min_mv {min 300 "swing under 300 mV"}}]
+dict set benches setpoint [dict create title "Set-point step" deck benches/setpoint.sp \
+    post {tclsh benches/post/setpoint.tcl} params {} corners $lockCorners points {4 1.8} \
+    figures {ringing_pct "Ringing (%)" 2 swing_after_mv "Swing after (mV)" 1} \
+    limits {ringing_pct {max 25 "ringing over 25%"}}]
+dict set benches window [dict create title "Shunt window" deck benches/window.sp \
+    post {tclsh benches/post/window.tcl} params {} corners [concat $lockCorners {ss_bcs_hot ff_wcs_cold}] \
+    points $windowPoints \
+    figures {quench_margin_ms "Quench margin (mS)" 2 saturation_margin_ms "Saturation margin (mS)" 2} \
+    limits {quench_margin_ms {min 0 "quench margin under 0"} saturation_margin_ms {min 0 "saturation margin under 0"}}]
+
+proc points_of {bench} {
+    if {[dict exists $bench points]} {
+        return [dict get $bench points]
+    }
+    return $::bandEnds
+}
+
+# The longest runs go first, so that the last ones end close together
+if {$set eq "modes"} {
+    set order {wakeup wakeup_long wakeup_powerup powerup ibias_45u ibias_55u opposite}
+    set longestFirst {wakeup_long powerup wakeup wakeup_powerup ibias_45u ibias_55u opposite}
+} else {
+    set order {supply_step setpoint window}
+    set longestFirst {supply_step setpoint window}
+}
 foreach name $only {
     if {$name ni $order} {
         puts stderr "modes: no bench $name; benches are $order"
@@ -94,10 +136,8 @@ foreach name $chosenCorners {
     }
 }
 
-# The longest runs go first, so that the last three end close together
-set points {0 1.2 7 2.4}
 set queue {}
-foreach name {wakeup_long powerup wakeup wakeup_powerup ibias_45u ibias_55u opposite} {
+foreach name $longestFirst {
     if {[llength $only] && $name ni $only} {
         continue
     }
@@ -105,8 +145,8 @@ foreach name {wakeup_long powerup wakeup wakeup_powerup ibias_45u ibias_55u oppo
         if {[llength $chosenCorners] && $corner ni $chosenCorners} {
             continue
         }
-        foreach {code vf} $points {
-            lappend queue [list $name $corner $code]
+        foreach {code vf} [points_of [dict get $benches $name]] {
+            lappend queue [list $name $corner $code $vf]
         }
     }
 }
@@ -120,14 +160,13 @@ proc launch {} {
     global queue running jobs benches corners folder decks retried
     while {$running < $jobs && [llength $queue]} {
         set queue [lassign $queue item]
-        lassign $item name corner code
-        set vf [expr {$code == 0 ? 1.2 : 2.4}]
+        lassign $item name corner code vf
         set bench [dict get $benches $name]
         set deck [dict get $bench deck]
         if {[dict exists $retried $item]} {
             set deck [dict get $decks [list $deck [dict get $retried $item]]]
         }
-        set run $folder/$name/${corner}_code$code
+        set run $folder/$name/${corner}_code${code}_vf$vf
         file delete -force $run
         file mkdir [file dirname $run]
         set command [list env POST=[dict get $bench post] sh tools/simdeck [dict get $corners $corner spec] \
@@ -142,8 +181,8 @@ proc launch {} {
 # Why ngspice stopped, or "" when it finished
 proc simulation_failure {item} {
     global folder
-    lassign $item name corner code
-    set logFile $folder/$name/${corner}_code$code/run.log
+    lassign $item name corner code vf
+    set logFile $folder/$name/${corner}_code${code}_vf$vf/run.log
     if {![file exists $logFile]} {
         return "no run.log"
     }
@@ -164,8 +203,8 @@ proc with_option {deck option} {
     set channel [open $deck]
     set body [read $channel]
     close $channel
-    if {![regsub -line {^\.include benches/fixture(_ramp)?\.spice$} $body "&\n.option $option" body]} {
-        puts stderr "modes: $deck includes neither benches/fixture.spice nor benches/fixture_ramp.spice"
+    if {![regsub {\n} $body "\n.option $option\n" body]} {
+        puts stderr "modes: $deck has no line after its title"
         exit 1
     }
     set copy $folder/retry/[file rootname [file tail $deck]]_[string map {= _} $option].sp
@@ -227,7 +266,6 @@ proc value {text name} {
 
 proc verdict {item limits} {
     global status text folder
-    lassign $item name corner code
     set out $text($item)
     if {$status($item)} {
         set failure [simulation_failure $item]
@@ -268,8 +306,8 @@ foreach name $order {
     set rule "|[string repeat ---| [expr {[llength $names] + 5}]]"
     set lines [list "## [dict get $bench title]" "" $header $rule]
     foreach corner [dict get $bench corners] {
-        foreach {code vf} $points {
-            set item [list $name $corner $code]
+        foreach {code vf} [points_of $bench] {
+            set item [list $name $corner $code $vf]
             set cells [list $corner $code $vf]
             if {![info exists status($item)]} {
                 lappend lines "| [join [concat $cells [lrepeat [llength $names] ""] {"" "not run"}] { | }] |"
@@ -308,6 +346,17 @@ set cornerLines [list "| Corner | MOS | Passives, HBT | Temp (C) | VDD (V) |" "|
 dict for {corner point} $corners {
     lappend cornerLines "| $corner | [dict get $point process] | [dict get $point passives] | [dict get $point temperature] | [dict get $point supply] |"
 }
+set summary "A run that ngspice stops with the sign-off's options (gmin 1e-11, reltol 1e-4) runs again with gmin 1e-12, and then with reltol 1e-3, and its result says so. Times are the wall time of each ngspice run on one thread, $jobs at a time. Of [llength $all] runs, [dict get $counts run] were run in this invocation, [dict get $counts missed] of them miss a limit and [dict get $counts failed] did not finish. Runs in $folder."
+if {$set eq "grids"} {
+    set introduction [list "# Grids of the supply-step, set-point and window rows" "" \
+        "This file is generated by `make grids` (tools/modes.tcl --set grids) from the circuit of commit $commit, with the drawn core extracted from its layout (wiring capacitance only) and the other blocks as schematics. Do not edit it." "" \
+        "The sign-off runs each of these rows at the worst point of its grid only (signoff/boxwood.toml)." "" \
+        [join $cornerLines \n] "" \
+        "The supply-step bench (benches/supply_step.sp) steps VCC up by 100 mV in 1 ns at 120 ns and back at 160 ns, once the loop has settled from the held operating point, at both ends of the band. The pushing is the largest frequency excursion over 4 cycles after each step, per volt of step, and the swing is the least after the steps. Limits are 60 MHz/V and 300 mV." "" \
+        "The set-point bench (benches/setpoint.sp) takes 10 uA out of the set-point tap PKS at 50 ns, code 4, VF = 1.8 V, and gives the second envelope excursion as a share of the first. The limit is 25%." "" \
+        "The window bench (benches/window.sp) holds the loop gate at each end of its range and gives the tank's small-signal conductance. The quench margin (the net conductance across the tank, negated, with the gate at its reach) and the saturation margin (the shunt at the loop's reach less the shunt that 0.40 V of swing needs) must be at least 0. It runs at both codes 0 and 7 and both ends of VF, at the four sign-off corners and at the two opposite corners where the margins are least." "" \
+        $summary]
+} else {
 set introduction [list "# Mode changes and operating-range edges" "" \
     "This file is generated by `make modes` (tools/modes.tcl) from the circuit of commit $commit, with the drawn core extracted from its layout (wiring capacitance only) and the other blocks as schematics. Do not edit it." "" \
     "Each bench runs at both ends of the band, code 0 at VF = 1.2 V and code 7 at VF = 2.4 V, at the four sign-off corners and at four corners with passives and HBTs opposite the MOS process. The sign-off runs each row at its worst point only (signoff/boxwood.toml and signoff/opposite.toml)." "" \
@@ -316,9 +365,10 @@ set introduction [list "# Mode changes and operating-range edges" "" \
     "The power-up bench (benches/powerup.sp) ramps VCC in 30 ns from a discharged circuit with EN tied to VCC through 1 kOhm and IBIAS ramping with VCC, kicks the tank by 1 mV every 10 ns from 30 ns, because a run from a discharged circuit has no noise and the core comes on late, and runs for 350 ns. It gives the time at which the swing first reaches 300 mV, the least swing over 2 ns windows after that (and where it was), the swing over the last 10 ns and the VCE maximum over the whole run. The swing must stay at or above 300 mV once it has passed 300 mV, and VCE at or under 1.5 V." "" \
     "The steady-state runs are 55 ns transients of benches/crossing.sp, measured from 45 to 55 ns, at IBIAS of 45 and 55 uA (50 uA +-10%) and, at the opposite corners, at 50 uA. Their swing must be at least 300 mV and their VCE at most 1.5 V." "" \
     "benches/bandgap_levels.spice picks the bandgap's held levels and settled VREF by the rppd sheet resistance, so at the opposite corners they are those of the process that matches the resistors, and the VREF error there is against those levels." "" \
-    "A run that ngspice stops with the sign-off's options (gmin 1e-11, reltol 1e-4) runs again with gmin 1e-12, and then with reltol 1e-3, and its result says so. Times are the wall time of each ngspice run on one thread, three at a time. Of [llength $all] runs, [dict get $counts run] were run in this invocation, [dict get $counts missed] of them miss a limit and [dict get $counts failed] did not finish. Runs in $folder."]
+    $summary]
+}
 set channel [open $output w]
 puts $channel [join [concat $introduction [list ""] [list [join $sections "\n\n"]]] \n]
 close $channel
-puts "modes: wrote $output"
+puts "$set: wrote $output"
 exit [expr {[dict get $counts failed] ? 1 : 0}]

@@ -99,7 +99,7 @@ The drawn core (signoff/vco_core.toml) passes on its own: zero DRC errors, LVS m
 - `make crossings` (doc/crossings.md, commit e1bc4fc, an earlier amplitude loop; not run since) ran both band ends at every process, temperature and supply corner, 24 points, all met then.
 - `make block-crossings` (doc/block_crossings.md, commit 06ed855, tune_ctrl unchanged since): every block alone at twenty crossings; tune_ctrl's a falls short of +-0.9 at 85 C at ten of them, which signoff/pending lists.
 - The phase-noise estimate and its three largest contributors are in doc/noise.md (commit e1bc4fc, an earlier amplitude loop); the CI run above gives the estimate of this circuit.
-- doc/datasheet.md and its plots are the output of `make model` and `make datasheet RUN_COMMIT=c47589f`, from the CI run of that commit, so its power-up row shows the time step of that run, and the power-up rows above come from the bench with its 5 ps step limit.
+- doc/datasheet.md and its plots are the output of `make model` and `make datasheet RUN_COMMIT=c47589f`, from the CI run of that commit, so its power-up row shows the time step of that run.
 
 ## Use
 
