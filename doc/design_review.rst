@@ -220,7 +220,7 @@ with no result yet says so.
      - The bandgap's Miller capacitor returns to Q1's emitter and a small capacitor ties MO's
        gate to VCC, so MO's current stays put through a step (doc/failures.md, "VREF follows
        fast supply steps").
-     - vref_step_pct of the bias block bench, 0.087 to 0.094% at six corners (doc/failures.md), and supply_step_pushing, supply_step_swing. The whole oscillator's pushing after a step is 72.9 to 92.3 MHz/V at code 0, VF = 1.2 V over the four corners, worst at fast (tools/simdeck on the circuit of commit c47589f, missed, signoff/pending), and 16.2 to 23.0 MHz/V at code 7, with 317.1 mV of least swing at slow_hot. supply_step_pushing and supply_step_swing in the CI run of commit c47589f: 76.5 MHz/V at slow, code 0, missed, and 317.1 mV at slow_hot, code 7.
+     - vref_step_pct of the bias block bench, 0.087 to 0.094% at six corners (doc/failures.md), and supply_step_pushing, supply_step_swing. The whole oscillator's pushing after a step is 72.9 to 92.3 MHz/V at code 0, VF = 1.2 V over the four corners, worst at fast (doc/grids.md, make grids at commit fcd4b3c, missed, signoff/pending), and 16.2 to 23.0 MHz/V at code 7, with 317.1 mV of least swing at slow_hot. supply_step_pushing and supply_step_swing in the CI run of commit c47589f: 76.5 MHz/V at slow, code 0, missed, and 317.1 mV at slow_hot, code 7.
    * - C11
      - The set-point amplifier oscillates near 115 MHz, and the ripple reaches the tank.
      - serious
@@ -233,7 +233,7 @@ with no result yet says so.
      - Not fixed. The window bench forces the loop gate to each end and prints both margins.
        The feed-forward still follows VF, not the VIC's real control and a reference-conductance
        replica, and the NIC's temperature coefficient is not cancelled at R1.
-     - shunt_quench_margin and shunt_saturation_margin on the window bench. The window grid (tools/simdeck at commit 7f27f17, 24 points) reads a quench margin of -5.13 to -21.43 mS, missed everywhere, and a saturation margin of at least 5.48 mS. In the CI run of commit c47589f: quench margin -16.08 mS at fast, code 7, VF = 1.2 V, missed; saturation margin 5.77 mS at slow_hot, code 0, met.
+     - shunt_quench_margin and shunt_saturation_margin on the window bench. The window grid (doc/grids.md, make grids at commit fcd4b3c, 24 points) reads a quench margin of -5.13 to -21.43 mS, missed everywhere, and a saturation margin of at least 5.48 mS. In the CI run of commit c47589f: quench margin -16.08 mS at fast, code 7, VF = 1.2 V, missed; saturation margin 5.77 mS at slow_hot, code 0, met.
    * - P2
      - A reset to the power-up level recreates the overshoot, and the integrator alone is too
        slow for the envelope.

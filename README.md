@@ -63,7 +63,7 @@ Slow is ss, -40 C, 3.0 V with wcs passives and HBTs; fast is ff, 85 C, 3.6 V wit
 
 ### Project rows
 
-Each project row runs at the worst point of its grid only. The grids of the mode and IBIAS rows and of the opposite corners are in doc/modes.md (`make modes`, commit 8aacd76). That circuit's set-point amplifier oscillated, so the grid's worst points may have moved, and it has not been rerun since the amplifier was mended in commit c47589f. The other rows name their grids in signoff/boxwood.toml.
+Each project row runs at the worst point of its grid only. The grids of the mode and IBIAS rows and of the opposite corners are in doc/modes.md (`make modes`, commit 8aacd76). That circuit's set-point amplifier oscillated, so the grid's worst points may have moved, and it has not been rerun since the amplifier was mended in commit c47589f. The grids of the supply-step, set-point and window rows are in doc/grids.md (`make grids`, commit fcd4b3c).
 
 | Row | Limit | Point | Figure | Status |
 |---|---|---|---|---|
@@ -72,6 +72,7 @@ Each project row runs at the worst point of its grid only. The grids of the mode
 | VREF in the measurement window (%) | at most 0.1 | four corners | 0.0006 at most | met |
 | Bit weights of the trim bank (%) | at most 5 | four corners | 1.16 to 1.27 | met |
 | Phase margin of the agc's set-point amplifier (degrees) | at least 45 | four corners | 57.3 to 65.3 | met |
+| Phase margin of the agc's set-point amplifier, opposite corners (degrees) | at least 45 | four opposite corners | 53.8 to 61.3 (`signoff sim signoff/opposite.toml setamp`, commit fcd4b3c) | met |
 | Frequency excursion after a 100 mV supply step (MHz/V) | at most 60 | slow, code 0, VF = 1.2 V | 76.5 | missed |
 | Least swing after the supply steps (mV) | at least 300 | slow hot, code 7, VF = 2.4 V | 317.1 | met |
 | Second envelope excursion of a set-point step (%) | at most 25 | slow hot | 5.43 | met |
@@ -91,7 +92,7 @@ Each project row runs at the worst point of its grid only. The grids of the mode
 | Swing, passives and HBTs opposite the MOS corner (mV) | at least 300 | ff, wcs, -40 C, 3.6 V, code 7, VF = 2.4 V | 410.2 | met |
 | Highest VCE, passives and HBTs opposite the MOS corner (V) | at most 1.5 | ff, wcs, -40 C, 3.6 V, code 7, VF = 2.4 V | 1.549 | missed |
 
-At code 0 a full-band step up nearly quenches the oscillation at slow hot (fails). The three power-up rows come from tools/simdeck runs of the power-up bench with its 5 ps step limit, on the circuit of commit c47589f. The supply-step grid on that circuit reads its most at fast, code 0, VF = 1.2 V (92.3 MHz/V, tools/simdeck), where the row now runs. The missed project rows stand in signoff/pending with their causes, and their attempts are in doc/failures.md. The opposite corners run in signoff/opposite.toml, a configuration of project rows only. The highest VCE of the locked rows is the NIC pair Q7, Q8 at slow hot, at code 0 and VF = 1.2 V, in the start-up overshoot.
+At code 0 a full-band step up nearly quenches the oscillation at slow hot (fails). The three power-up rows come from tools/simdeck runs of the power-up bench with its 5 ps step limit, on the circuit of commit c47589f. The supply-step grid reads its most at fast, code 0, VF = 1.2 V (92.3 MHz/V, doc/grids.md), where the row now runs. Under mismatch the set-point amplifier's margin at typical reads a mean of 58.84 degrees with s = 0.172 degrees over 30 samples, so (limit - mean)/s = -80.3 (`signoff sim signoff/boxwood.toml setamp --corner typ --samples 30`, commit fcd4b3c). The missed project rows stand in signoff/pending with their causes, and their attempts are in doc/failures.md. The opposite corners run in signoff/opposite.toml, a configuration of project rows only. The highest VCE of the locked rows is the NIC pair Q7, Q8 at slow hot, at code 0 and VF = 1.2 V, in the start-up overshoot.
 
 The drawn core (signoff/vco_core.toml) passes on its own: zero DRC errors, LVS match, 17727 um2, and its core_ac row; the planted layout fault is caught by LVS. Records outside CI:
 - `make modes` (doc/modes.md, commit 8aacd76, before the set-point amplifier was mended; not run since): 104 runs, 42 of them miss a limit, most at ff with wcs passives and in the power-up.
@@ -124,6 +125,7 @@ signoff run signoff/vco_core.toml
 | `make corners` | the whole sign-off run at its four corners |
 | `make mc` | the gain bench and the code-7 tuning bench with 30 fixed-seed mismatch samples each, summarised in doc/mismatch.md (`SAMPLES=N` for fewer) |
 | `make modes` | the wake-up, power-up and IBIAS benches and the steady state at passives opposite the MOS corner, both band ends at eight corners (104 runs, 3 at a time), recorded in doc/modes.md |
+| `make grids` | the supply-step and set-point benches at the four corners and the window bench at six, at each row's own points (36 runs, 6 at a time), recorded in doc/grids.md |
 | `make crossings` | code 0 at VF = 1.2 V and code 7 at VF = 2.4 V at tt, ss and ff, -40 and 85 C, 3.0 and 3.6 V (24 runs, 6 at a time), recorded in doc/crossings.md |
 | `make block-crossings` | each block's own shortest bench in benches/blocks at tt, ss and ff, -40 and 85 C, 3.0 and 3.6 V, with passives following and opposing the process (100 runs, 2 at a time), recorded in doc/block_crossings.md |
 | `make trim FMEAS=2.46e9 CODE=4` | the production trim code for a measurement at mid-scale VF; exits 1 when no code covers 2400 to 2600 MHz |

@@ -404,7 +404,7 @@ Attempts, the agc alone at the four corners, phase margin at typical / slow / fa
 3. CS alone at 1.5 and 2.3 pF: 26 / 24 / 27 / 32 and 37 / 35 / 39 degrees.
 4. CS with a series rppd resistor RC, whose zero takes back the phase of the pole at SS: 1.0 pF with 3.2 kOhm 40 / 35 / 43 degrees, 1.5 pF with 2.2 kOhm 57 / 54 / 58 / 65, 1.5 pF with 1.7 kOhm 59 / 59 / 57 / 65, and 2.0 pF with 1.7 kOhm 67 / 66 / 67 / 75. With more CS the set point comes up later at power-up, 126 ns at 1.5 pF and 141 ns at 2.0 pF at typical against 92 ns before (ND within 1% of its final level, VREF ramped from 20 to 100 ns).
 
-Fix: CS is 1.5 pF (31.6 um square) from VCC to PC, and RC (rppd, 0.5 by 3 um, 1.7 kOhm) joins PC to PSET. The setamp bench and the row setpoint_amp_margin (at least 45 degrees) read 58.8, 58.7, 57.3 and 65.3 degrees at the four corners (`signoff sim signoff/boxwood.toml setamp`), and 53.8 to 61.3 degrees at the four corners of signoff/opposite.toml (the same bench through a copy of that configuration). The same row on the previous circuit reads -2.4, -3.0, -2.0 and +2.6 degrees. The first enable after a power-up at slow, code 4, VF = 2.28 V now holds 402.4 mV of least cycle peak from 60 to 100 ns after EN (tools/simdeck, wakeup_powerup bench), and its VCE of 1.674 V is the open fault of "First enable after a power-up with EN low".
+Fix: CS is 1.5 pF (31.6 um square) from VCC to PC, and RC (rppd, 0.5 by 3 um, 1.7 kOhm) joins PC to PSET. The setamp bench and the row setpoint_amp_margin (at least 45 degrees) read 58.8, 58.7, 57.3 and 65.3 degrees at the four corners (`signoff sim signoff/boxwood.toml setamp`), and 53.8 to 61.3 degrees at the four corners of signoff/opposite.toml, which now runs the same row. Over 30 mismatch samples at typical it reads a mean of 58.84 degrees with s = 0.172 degrees, 80.3 s above the limit (`signoff sim signoff/boxwood.toml setamp --corner typ --samples 30`, commit fcd4b3c). The same row on the previous circuit reads -2.4, -3.0, -2.0 and +2.6 degrees. The first enable after a power-up at slow, code 4, VF = 2.28 V now holds 402.4 mV of least cycle peak from 60 to 100 ns after EN (tools/simdeck, wakeup_powerup bench), and its VCE of 1.674 V is the open fault of "First enable after a power-up with EN low".
 
 ## Power-up bench stopped on a time step at typical
 In the CI run of commit c47589f the power-up bench at typical, code 0, VF = 1.2 V stopped at 130.15 ns with "Timestep too small" on tune_ctrl's Q10A, at the falling edge of the repeated 1 mV kick, just after the oscillation had first passed 300 mV. gmin 1e-10 and 1e-12 stopped at the same instant. reltol 5e-5 ran typical through but stopped at slow, code 7 on the kick edge at 160.2 ns, in the core's X432. Fix: the transient's step limit is 5 ps instead of 10 ps, which ran both points through (tools/simdeck, build/explore, not kept) and left the slow, code 7 figures within 0.7 mV and 0.01 mV of the CI run's (final swing 401.5 mV, VCE 1.488 V). The run takes about 6 minutes instead of 4.
